@@ -1,4 +1,4 @@
-.subckt tbq_bias IREF VTUNE VB VTUNE_I VB_I VBP VBPC VBN VBNC VCM EN EN_B VDDA VSSA
+.subckt tbq_bias IREF VTUNE VB VTUNE_I VB_I VBP VBPC VBN VCM EN EN_B VDDA VSSA
 * reference input
 * w 6 l 0.5 switch opens the reference path in power-down, small beside the diode's drop
 * vbn unit density: nfet w=6 l=8 per finger at 5 uA (0.83 uA per um)
@@ -17,12 +17,6 @@ xbp_diode bp_mid VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5.8 as=5
 xbpc_sink VBPC VBN VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 nf=2 ad=3.48 as=6.96 pd=13.16 ps=26.32
 xbpc_diode VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
 
-* nmos cascode gate
-* w 4 l 8 diode at 10 uA from a half-unit pmos source
-xbnc_source bnc_mid VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.9 as=2.9 pd=11.16 ps=11.16
-xbnc_source_cascode VBNC VBPC bnc_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.9 as=2.9 pd=11.16 ps=11.16
-xbnc_diode VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2.32 as=2.32 pd=9.16 ps=9.16
-
 * common mode reference
 * degenerate the source so that its current falls as the poly sheet rises, which narrows the corner spread of vcm
 xcm_degeneration VDDA cm_source VSSA sky130_fd_pr__res_high_po w=1 l=10
@@ -33,7 +27,6 @@ xcm_resistor VCM VSSA VSSA sky130_fd_pr__res_high_po w=1 l=88
 * power down
 * w 1 pull-offs only hold gates
 xoff_vbn VBN EN_B VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
-xoff_vbnc VBNC EN_B VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 xoff_vcm VCM EN_B VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 xoff_vbp VBP EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 xoff_vbpc VBPC EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16

@@ -1,7 +1,7 @@
 * the output stage stays on DRIVEP and DRIVEN, apart from the plates and cmfb sense on OUTP and OUTN,
 * so a probe where the parent joins them opens both of the op-amp's loops
-.subckt tbq_integrator INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN VBNC EN EN_B VDDA VSSA
-xopamp vgp vgn DRIVEP DRIVEN OUTP OUTN VCM VBP VBPC VBN VBNC EN EN_B VDDA VSSA tbq_opamp
+.subckt tbq_integrator INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA
+xopamp vgp vgn DRIVEP DRIVEN OUTP OUTN VCM VBP VBPC VBN EN EN_B VDDA VSSA tbq_opamp
 xcell INP INN vgn vgp VTUNE_I VB_I VSSA tbq_czarnul
 xcap vgn OUTP vgp OUTN tbq_cint
 

@@ -1,5 +1,4 @@
-.subckt tbq_opamp INP INN OUTP OUTN SENSEP SENSEN VCM VBP VBPC VBN VBNC EN EN_B VDDA VSSA
-* vbnc is not used because the first stage loads need no cascode
+.subckt tbq_opamp INP INN OUTP OUTN SENSEP SENSEN VCM VBP VBPC VBN EN EN_B VDDA VSSA
 * tail
 * w 100 at the 2 uA/um of the vbp unit, 200 uA
 xtail tail_mid bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=29 as=34.8 pd=105.8 ps=126.96

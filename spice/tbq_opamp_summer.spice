@@ -1,4 +1,4 @@
-.subckt tbq_opamp_summer INP INN OUTP OUTN SENSEP SENSEN VCM VBP VBPC VBN VBNC EN EN_B VDDA VSSA
+.subckt tbq_opamp_summer INP INN OUTP OUTN SENSEP SENSEN VCM VBP VBPC VBN EN EN_B VDDA VSSA
 * tail
 * w 160 at the 2 uA/um of the vbp unit, 320 uA
 xtail tail_mid bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=46.4 as=52.2 pd=169.28 ps=190.44

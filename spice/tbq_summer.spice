@@ -1,7 +1,7 @@
 * the band-pass input is crossed, since the damping term enters with the opposite sign
 * every cell is doubled, which halves the input network's impedance against the input pair's gate capacitance
-.subckt tbq_summer INP INN BPP BPN LPP LPN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN VBNC EN EN_B VDDA VSSA
-xopamp vgp vgn DRIVEP DRIVEN OUTP OUTN VCM VBP VBPC VBN VBNC EN EN_B VDDA VSSA tbq_opamp_summer
+.subckt tbq_summer INP INN BPP BPN LPP LPN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA
+xopamp vgp vgn DRIVEP DRIVEN OUTP OUTN VCM VBP VBPC VBN EN EN_B VDDA VSSA tbq_opamp_summer
 * g3 input
 xg3a INP INN vgn vgp VTUNE_I VB_I VSSA tbq_czarnul
 xg3b INP INN vgn vgp VTUNE_I VB_I VSSA tbq_czarnul

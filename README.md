@@ -126,12 +126,12 @@ by about 8 % (func bench at tt, 0.0925 Vpp at the pins for 0.1 Vpp at the source
 | `tbq_czarnul` | V1 V2 X Y VTUNE VB VSSA | four unit nfet_g5v0d10v5 devices (W 4 um, L 14 um) with crossed gates |
 | `tbq_damping` | as tbq_czarnul | G4, each device position two chains of 18 and 19 units |
 | `tbq_cint` | AP BP AN BN | 16 cap_mim_m3_1 units of 25 um square a side, 20.2 pF |
-| `tbq_opamp` | INP INN OUTP OUTN SENSEP SENSEN VCM VBP VBPC VBN VBNC EN EN_B VDDA VSSA | integrator op-amp, two-stage Miller, PMOS input, CMFB by a differential-difference pair, 1.24 mA at the VBP unit density |
+| `tbq_opamp` | INP INN OUTP OUTN SENSEP SENSEN VCM VBP VBPC VBN EN EN_B VDDA VSSA | integrator op-amp, two-stage Miller, PMOS input, CMFB by a differential-difference pair, 1.24 mA at the VBP unit density |
 | `tbq_opamp_summer` | as tbq_opamp | the summer's op-amp, with a smaller input pair and a stronger second stage, 1.68 mA at the VBP unit density |
-| `tbq_bias` | IREF VTUNE VB VTUNE_I VB_I VBP VBPC VBN VBNC VCM EN EN_B VDDA VSSA | mirrors from IREF, VCM from a res_high_po, gate switches |
+| `tbq_bias` | IREF VTUNE VB VTUNE_I VB_I VBP VBPC VBN VCM EN EN_B VDDA VSSA | mirrors from IREF, VCM from a res_high_po, gate switches |
 | `tbq_lvlshift` | A Y YB VCCD VDDA VSSA | VCCD to VDDA cross-coupled level shifter with no static current |
-| `tbq_integrator` | INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN VBNC EN EN_B VDDA VSSA | op-amp, input cell, capacitors and their shorts |
-| `tbq_summer` | INP INN BPP BPN LPP LPN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN VBNC EN EN_B VDDA VSSA | summer op-amp with cells G3 to G6, each doubled |
+| `tbq_integrator` | INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA | op-amp, input cell, capacitors and their shorts |
+| `tbq_summer` | INP INN BPP BPN LPP LPN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA | summer op-amp with cells G3 to G6, each doubled |
 | `tbq_core` | the ports of tbq_filter, then DRIVE_HPP DRIVE_HPN DRIVE_BPP DRIVE_BPN DRIVE_LPP DRIVE_LPN | the whole filter with each op-amp's output stage on a pin |
 | `tbq_filter` | see above | tbq_core with each output stage joined to its output |
 
