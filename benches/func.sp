@@ -17,6 +17,8 @@ vsign sign 0 dc 0.6 sin(0.6 -0.025 {tone} 120u)
 
 .control
 set num_threads=1
+* a failed operating point stops the run, where ngspice would take a 10 us transient for one
+optran 1 1 1 0 10u 0
 save inp inn bpp bpn ready run bias_en
 tran 50n 420u 0 50n
 let ready_at = -1

@@ -21,6 +21,8 @@ vsign sign 0 dc 0.6 ac {drive/2} 180
 SEARCH = """
 .control
 set num_threads=1
+* a failed operating point stops the run, where ngspice would take a 10 us transient for one
+optran 1 1 1 0 10u 0
 let tune_target = 100e3
 let tune_low = 2.2
 let tune_high = 2.95
@@ -33,6 +35,22 @@ if tune_gain <= 0
   echo error: the tuning search found no band-pass peak
   quit 1
 end
+
+* dc open-loop gain of each op-amp in place, its differential output over its own input pins
+ac lin 1 1 1
+let a0_summer = mag((v(hpp)-v(hpn))/(v(xdut.xsummer.vgp)-v(xdut.xsummer.vgn)))
+let a0_band = mag((v(bpp)-v(bpn))/(v(xdut.xband.vgp)-v(xdut.xband.vgn)))
+let a0_low = mag((v(lpp)-v(lpn))/(v(xdut.xlow.vgp)-v(xdut.xlow.vgn)))
+set plot_gain=$curplot
+setplot const
+let a0_dc_summer_db = 20*log10({$plot_gain}.a0_summer)
+let a0_dc_band_db = 20*log10({$plot_gain}.a0_band)
+let a0_dc_low_db = 20*log10({$plot_gain}.a0_low)
+destroy {$plot_gain}
+setplot const
+echo a0_dc_summer_db = $&a0_dc_summer_db
+echo a0_dc_band_db = $&a0_dc_band_db
+echo a0_dc_low_db = $&a0_dc_low_db
 
 * alter keeps the operating point, which a reset would solve again from the start
 alter @vsigp[acmag]=0

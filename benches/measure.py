@@ -156,6 +156,32 @@ def settle(time, vectors, release, window=10e-6, common_tolerance=10e-3, differe
     return {"t_wake_us": (latest - release) * 1e6}, slowest
 
 
+# the bias works while VCM lies in this range, and an output while its common mode lies this near VCM
+VCM_RANGE = (0.52, 0.68)
+COMMON_WINDOW = 0.05
+
+
+def working(time, outputs, run, vcm, start, stop, run_high):
+    """Fails unless RUN is high, VCM is biased and every output sits at its working common mode from start to stop."""
+    if len(outputs) != 6:
+        raise MeasureError(f"{len(outputs)} vectors where hpp hpn bpp bpn lpp lpn are needed")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"fewer than two points from {start * 1e6:.4g} to {stop * 1e6:.4g} us")
+    span = f"from {start * 1e6:.4g} to {stop * 1e6:.4g} us"
+    if run[inside].min() < run_high:
+        raise MeasureError(f"RUN falls to {run[inside].min():.3g} V {span}, under {run_high:.3g} V; the op-amps are not running")
+    if vcm[inside].min() < VCM_RANGE[0] or vcm[inside].max() > VCM_RANGE[1]:
+        raise MeasureError(f"VCM spans {vcm[inside].min():.3g} to {vcm[inside].max():.3g} V {span}, outside "
+                           f"{VCM_RANGE[0]:g} to {VCM_RANGE[1]:g} V; the bias is not working")
+    for index, name in enumerate(OUTPUTS):
+        common = (outputs[2 * index] + outputs[2 * index + 1]) / 2 - vcm
+        away = np.abs(common[inside]).max()
+        if away > COMMON_WINDOW:
+            raise MeasureError(f"{name} common mode lies {away * 1e3:.4g} mV from VCM {span}, more than "
+                               f"{COMMON_WINDOW * 1e3:g} mV; the output is not at its working point")
+
+
 def threshold(text):
     """A threshold in volts, or the last number on the first line of a file that holds it."""
     try:
@@ -267,12 +293,13 @@ def loop(frequency, first, second, mode, above=0.0):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.py", description="measurements of the tonebiquad benches")
     parser.add_argument("kind", choices=["thd", "settle", "triode", "loop"])
-    parser.add_argument("files", nargs="+", help="wrdata files (loop: run 1, then run 2)")
+    parser.add_argument("files", nargs="+", help="wrdata files (settle: hpp hpn bpp bpn lpp lpn run vcm; loop: run 1, then run 2)")
     parser.add_argument("--frequency", type=float, help="thd: fundamental in Hz")
     parser.add_argument("--periods", type=int, default=5, help="thd: whole periods at the end of the run")
     parser.add_argument("--harmonics", type=int, default=9, help="thd: highest harmonic")
     parser.add_argument("--release", type=float, help="settle: time in s at which the release reaches the filter")
     parser.add_argument("--window", type=float, default=10e-6, help="settle: final window in s")
+    parser.add_argument("--run-high", type=float, default=1.4, help="settle: least RUN level in V over the final window")
     parser.add_argument("--vt", help="triode: replica threshold in V, or a wrdata file of it")
     parser.add_argument("--mode", choices=["dm", "cm"], help="loop: differential or common-mode loop")
     parser.add_argument("--above", type=float, default=0.0, help="loop: lowest frequency in Hz for the crossover")
@@ -291,8 +318,9 @@ def main(argv=None):
             signal = vectors[0] - vectors[1] if len(vectors) == 2 else vectors[0]
             values = thd(time, signal, arguments.frequency, arguments.periods, arguments.harmonics)
         elif kind == "settle":
-            time, vectors = read_wrdata(arguments.files[0], 6)
-            values, slowest = settle(time, vectors, arguments.release, arguments.window)
+            time, vectors = read_wrdata(arguments.files[0], 8)
+            working(time, vectors[:6], vectors[6], vectors[7], time[-1] - arguments.window, time[-1], arguments.run_high)
+            values, slowest = settle(time, vectors[:6], arguments.release, arguments.window)
             print(f"slowest output: {slowest or 'none'}")
         elif kind == "triode":
             time, vectors = read_wrdata(arguments.files[0])

@@ -10,6 +10,8 @@ vsign sign 0 dc 0.6 ac 0.5 180
 
 .control
 set num_threads=1
+* a failed operating point stops the run, where ngspice would take a 10 us transient for one
+optran 1 1 1 0 10u 0
 let tune_target = 100e3
 let tune_low = 2.2
 let tune_high = 2.95

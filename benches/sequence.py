@@ -9,6 +9,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 import measure
 
@@ -28,12 +29,35 @@ class BenchError(Exception):
     pass
 
 
-def inline(path):
-    """The lines of a deck file with the project's includes read in, as the sign-off tool reads a deck."""
+def given(netlist, config=ROOT / "signoff" / "tonebiquad.toml"):
+    """The cells that the sign-off's netlist defines, after checking that it holds every drawn cell.
+
+    A cell that signoff/tonebiquad.toml gives a layout must come from that netlist, extracted,
+    and never from the deck's own include of its schematic.
+    """
+    names = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", pathlib.Path(netlist).read_text()))
+    with open(config, "rb") as stream:
+        cells = tomllib.load(stream).get("cell", [])
+    for cell in cells:
+        if cell.get("layout") and cell["name"] not in names:
+            raise BenchError(f"{cell['name']} is drawn, but the bench's netlist lacks it and would simulate its schematic; "
+                             "add it to the bench's cell list")
+    return {name.lower() for name in names}
+
+
+def inline(path, skip=frozenset()):
+    """The lines of a deck file with the project's includes read in, as the sign-off tool reads a deck.
+
+    An include of a cell that the sign-off's netlist already defines is dropped, as the sign-off
+    drops a plain deck's own copy of a listed cell.
+    """
     for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
         match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if match:
-            yield from inline((path.parent / match[1]).resolve())
+            target = (path.parent / match[1]).resolve()
+            if target.parent == ROOT / "spice" and target.stem.lower() in skip:
+                continue
+            yield from inline(target, skip)
         else:
             # ngspice lowers the case of sim_args, so the vvp is linked into the run folder
             yield line.replace(f'"{VVP}"', '"./control.vvp"')
@@ -41,7 +65,7 @@ def inline(path):
 
 def compose(deck, header, netlist, params):
     """The deck with the corner's header and cells, its includes read in, and params set last."""
-    title, *lines = list(inline(deck))
+    title, *lines = list(inline(deck, given(netlist)))
     body = [title, f".include {header}", f".include {netlist}", *lines]
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
@@ -53,13 +77,15 @@ def simulate(name, deck, params):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     (folder / ".spiceinit").write_text(SETTINGS)
+    text = compose(HERE / deck, header, netlist, params)
     link = folder / "control.vvp"
-    if not VVP.is_file():
-        raise BenchError(f"{VVP} is missing; run make build")
-    if not link.exists():
-        link.symlink_to(VVP)
+    if '"./control.vvp"' in text:
+        if not VVP.is_file():
+            raise BenchError(f"{VVP} is missing; run make build")
+        if not link.exists():
+            link.symlink_to(VVP)
     path = folder / f"{name}.sp"
-    path.write_text(compose(HERE / deck, header, netlist, params))
+    path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
@@ -77,12 +103,35 @@ def figure(text, name):
     return float(values[0])
 
 
+def run_high():
+    """The least level of RUN that counts as high, from the corner's VCCD."""
+    return 0.8 * float(os.environ["SIGNOFF_VCCD"])
+
+
 def settle(name):
-    time, vectors = measure.read_wrdata(str(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "wake.txt"), 6)
-    os.replace(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "wake.txt", pathlib.Path(os.environ["SIGNOFF_DIR"]) / f"{name}.txt")
-    values, slowest = measure.settle(time, vectors, 5e-6)
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    time, vectors = measure.read_wrdata(str(folder / "wake.txt"), 8)
+    os.replace(folder / "wake.txt", folder / f"{name}.txt")
+    outputs, run, vcm = vectors[:6], vectors[6], vectors[7]
+    # the final values are only a wake-up if the filter runs at its working point
+    measure.working(time, outputs, run, vcm, time[-1] - 10e-6, time[-1], run_high())
+    values, slowest = measure.settle(time, outputs, 5e-6)
     print(f"{name}: slowest output {slowest}")
     return values["t_wake_us"]
+
+
+def supply(vtune):
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    text = simulate("supply", "supply.sp", {"vtune": vtune})
+    time, vectors = measure.read_wrdata(str(folder / "supply.txt"), 8)
+    outputs, run, vcm = vectors[:6], vectors[6], vectors[7]
+    # the active current counts only while the op-amps run at their working point
+    measure.working(time, outputs, run, vcm, 100e-6, 115e-6, run_high())
+    down = (time >= 200e-6) & (time <= 240e-6)
+    if run[down].max() > 0.25 * run_high():
+        raise BenchError(f"RUN reaches {run[down].max():.3g} V in the power-down window")
+    for name in ("i_active_ma", "i_pd_na", "i_pins_pd_na"):
+        print(f"{name} = {figure(text, 'supply_' + name):.6g}")
 
 
 def main(bench):
@@ -96,7 +145,9 @@ def main(bench):
         print(f"t_wake_zero_us = {zero:.6g}")
         print(f"t_wake_offset_us = {offset:.6g}")
         print(f"t_wake_us = {max(zero, offset):.6g}")
-    elif bench in ("func", "supply"):
+    elif bench == "supply":
+        supply(vtune)
+    elif bench == "func":
         simulate(bench, f"{bench}.sp", {"vtune": vtune})
     else:
         raise BenchError(f"no bench {bench}")

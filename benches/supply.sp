@@ -16,7 +16,10 @@ vsign sign 0 dc 0.6
 
 .control
 set num_threads=1
+* a failed operating point stops the run, where ngspice would take a 10 us transient for one
+optran 1 1 1 0 10u 0
 save vdda#branch vccd#branch viref#branch vsigp#branch vsign#branch vtune#branch vvb#branch
++ hpp hpn bpp bpn lpp lpn run xdut.xcore.vcm
 tran 50n 240u 0 50n
 let filter_supply = -(i(vdda)+i(vccd))+i(viref)
 let pins = abs(i(vsigp))+abs(i(vsign))+abs(i(vtune))+abs(i(vvb))
@@ -26,8 +29,9 @@ meas tran pins_down avg pins from=200u to=240u
 let i_active_ma = active*1e3
 let i_pd_na = down*1e9
 let i_pins_pd_na = pins_down*1e9
-echo i_active_ma = $&i_active_ma
-echo i_pd_na = $&i_pd_na
-echo i_pins_pd_na = $&i_pins_pd_na
+echo supply_i_active_ma = $&i_active_ma
+echo supply_i_pd_na = $&i_pd_na
+echo supply_i_pins_pd_na = $&i_pins_pd_na
+wrdata supply.txt v(hpp) v(hpn) v(bpp) v(bpn) v(lpp) v(lpn) v(run) v(xdut.xcore.vcm)
 .endc
 .end

@@ -18,11 +18,33 @@ xbpc_sink VBPC VBN VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 nf=2 ad=3.48 
 xbpc_diode VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.32 as=2.32 pd=9.16 ps=9.16
 
 * common mode reference
-* degenerate the source so that its current falls as the poly sheet rises, which narrows the corner spread of vcm
-xcm_degeneration VDDA cm_source VSSA sky130_fd_pr__res_high_po w=1 l=10
-xcm_source cm_mid VBP cm_source VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-xcm_source_cascode VCM VBPC cm_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5.8 as=5.8 pd=21.16 ps=21.16
-xcm_resistor VCM VSSA VSSA sky130_fd_pr__res_high_po w=1 l=88
+* 7 of 25 equal units of vb_i, so vcm follows neither iref nor the poly sheet
+* w 0.35 l 80 units of about 80 kohm draw 1 uA from vb_i, which the tune bench sees in the triode margin
+xcm_divider1 VB_I cm_tap1 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider2 cm_tap1 cm_tap2 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider3 cm_tap2 cm_tap3 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider4 cm_tap3 cm_tap4 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider5 cm_tap4 cm_tap5 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider6 cm_tap5 cm_tap6 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider7 cm_tap6 cm_tap7 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider8 cm_tap7 cm_tap8 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider9 cm_tap8 cm_tap9 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider10 cm_tap9 cm_tap10 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider11 cm_tap10 cm_tap11 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider12 cm_tap11 cm_tap12 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider13 cm_tap12 cm_tap13 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider14 cm_tap13 cm_tap14 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider15 cm_tap14 cm_tap15 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider16 cm_tap15 cm_tap16 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider17 cm_tap16 cm_tap17 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider18 cm_tap17 VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider19 VCM cm_tap18 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider20 cm_tap18 cm_tap19 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider21 cm_tap19 cm_tap20 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider22 cm_tap20 cm_tap21 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider23 cm_tap21 cm_tap22 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider24 cm_tap22 cm_tap23 VSSA sky130_fd_pr__res_high_po w=0.35 l=80
+xcm_divider25 cm_tap23 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=80
 
 * power down
 * w 1 pull-offs only hold gates

@@ -226,12 +226,18 @@ class SettleTest(unittest.TestCase):
 
     def test_command_line(self):
         time, vectors = ring_down(((3e-6, 5e-6), (4e-6, 10e-6), (5e-6, 20e-6)), ((-0.2, 0.3), (-0.3, 0.5), (-0.25, 0.4)))
+        run, vcm = running(time)
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "wake.txt"
-            write_pairs(path, time, vectors)
+            write_pairs(path, time, vectors + [run, vcm])
             code, figures, _ = run_measure("settle", path, "--release", 20e-6)
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["t_wake_us"], 20 * math.log(0.4 / 2e-3), delta=0.2)
+            # the outputs alone, without run and vcm, are refused
+            write_pairs(path, time, vectors)
+            code, figures, _ = run_measure("settle", path, "--release", 20e-6)
+            self.assertNotEqual(code, 0)
+            self.assertEqual(figures, {})
 
     def test_unsettled(self):
         time, vectors = ring_down(((3e-6, 5e-6), (4e-6, 10e-6), (5e-6, 20e-6)), ((-0.2, 0.3), (-0.3, 0.5), (-0.25, 0.4)), end=100e-6)
@@ -239,6 +245,61 @@ class SettleTest(unittest.TestCase):
             measure.settle(time, vectors, 20e-6)
         with self.assertRaises(measure.MeasureError):
             measure.settle(time, vectors, 95e-6)
+
+
+def running(time, release=20e-6, vccd=1.8, vcm=0.6):
+    """RUN rising 8 us after release, and a steady VCM."""
+    run = np.where(time >= release + 8e-6, vccd, 0.0)
+    return run, np.full_like(time, vcm)
+
+
+class WorkingTest(unittest.TestCase):
+    """A filter that never starts, or latches, must not pass the wake-up or the active current."""
+
+    def setUp(self):
+        self.time, self.vectors = ring_down(((3e-6, 5e-6), (4e-6, 10e-6), (5e-6, 20e-6)), ((-0.2, 0.3), (-0.3, 0.5), (-0.25, 0.4)))
+        self.run, self.vcm = running(self.time)
+
+    def check(self, outputs, run, vcm, start=290e-6, stop=300e-6):
+        measure.working(self.time, outputs, run, vcm, start, stop, 0.8 * 1.8)
+
+    def test_working_filter_passes(self):
+        self.check(self.vectors, self.run, self.vcm)
+        self.check(self.vectors, self.run, self.vcm, 100e-6, 115e-6)
+
+    def test_outputs_stuck_at_ground(self):
+        stuck = [np.zeros_like(self.time)] * 6
+        with self.assertRaisesRegex(measure.MeasureError, "hp common mode"):
+            self.check(stuck, self.run, self.vcm)
+        # the settling alone would pass them, with no wake-up time at all
+        self.assertEqual(measure.settle(self.time, stuck, 20e-6)[0]["t_wake_us"], 0)
+
+    def test_one_output_latched_at_vdda(self):
+        for index, name in ((0, "hp"), (5, "lp")):
+            latched = list(self.vectors)
+            latched[index] = np.where(self.time >= 20e-6, 3.3, 0.0)
+            with self.assertRaisesRegex(measure.MeasureError, f"{name} common mode"):
+                self.check(latched, self.run, self.vcm)
+            with self.assertRaisesRegex(measure.MeasureError, f"{name} common mode"):
+                self.check(latched, self.run, self.vcm, 100e-6, 115e-6)
+
+    def test_run_never_rises(self):
+        low = np.zeros_like(self.time)
+        with self.assertRaisesRegex(measure.MeasureError, "RUN"):
+            self.check(self.vectors, low, self.vcm)
+        # run at half the level, as an undriven logic output would sit
+        with self.assertRaisesRegex(measure.MeasureError, "RUN"):
+            self.check(self.vectors, low + 0.9, self.vcm, 100e-6, 115e-6)
+
+    def test_bias_off(self):
+        # with vcm at ground the outputs sit at vcm and only the vcm range catches it
+        ground = [np.zeros_like(self.time)] * 6
+        with self.assertRaisesRegex(measure.MeasureError, "VCM"):
+            self.check(ground, self.run, np.zeros_like(self.time))
+
+    def test_window_outside_the_record(self):
+        with self.assertRaises(measure.MeasureError):
+            self.check(self.vectors, self.run, self.vcm, 400e-6, 410e-6)
 
 
 class TriodeTest(unittest.TestCase):
