@@ -1,8 +1,9 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_passives_low,ff_hot_passives_high
 
-.PHONY: all build spice benches nodeset typical test unit signoff clean
+.PHONY: all build spice benches nodeset typical test unit signoff margins crossings clean
 
 all: typical
 
@@ -39,3 +40,12 @@ signoff: build
 
 clean:
 	rm -rf build
+
+margins: build
+	$(SIGNOFF) sim benches/design.toml margins --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0 --out build/signoff/margins
+	$(PYTHON) benches/collect.py build/signoff/margins margins least_saturation_summer_mv least_saturation_band_mv least_saturation_low_mv triode_raised_mv vcm_raised_v
+
+# a failed crossing is printed in the table and still fails the target
+crossings: build
+	$(SIGNOFF) sim benches/design.toml tune stab offset supply thd --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings; \
+	status=$$?; cat build/signoff/crossings/spec/table.md; exit $$status

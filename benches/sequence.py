@@ -77,6 +77,9 @@ def simulate(name, deck, params):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     (folder / ".spiceinit").write_text(SETTINGS)
+    # a bench parameter that signoff sim --at sets reaches this deck too
+    if "SIGNOFF_REFERENCE_CURRENT" in os.environ:
+        params = {"reference_current": os.environ["SIGNOFF_REFERENCE_CURRENT"], **params}
     text = compose(HERE / deck, header, netlist, params)
     link = folder / "control.vvp"
     if '"./control.vvp"' in text:

@@ -132,11 +132,16 @@ distortion is odd order. Mismatch between the four devices of a cell brings HD2 
 Low-pass offset
 ---------------
 
-The offset row is not met. A typical sensitivity run (1 mV in series with one op-amp's
-input, nominal devices) moves LP by 9.9 mV for the summer, by 3.2 mV for the band-pass
-integrator and by 0.4 mV for the low-pass integrator, so the summer's offset dominates.
-With the op-amps' mismatch switched off in the cell netlists and the cells' mismatch left
-on, LP stayed within 0.1 mV, so the Czarnul cells add next to nothing. The attempts below
+In the sign-off's models the only mismatch of nfet_g5v0d10v5 and pfet_g5v0d10v5 is a
+threshold shift, sigma = A/sqrt(W L) with A = 8.2 mV um for the nfet and 12.0 mV um for the
+pfet, so a pair's offset falls only with its area. On the first circuit with the summer's
+cells doubled, 1 mV in series with one summer input moves LP by 11.5 mV, which is
+R (G3 + G4 + G5 + G6)/G5 = 3.6 x 3.1, while the band-pass integrator's input moves it by
+3.8 mV and the low-pass integrator's by 0.4 mV (Design review of the architecture, section
+Review of the first circuit, row C1). The 9.9 mV once given here was measured before the
+summer's cells were doubled. The summer's input pair sets 91% of the variance. With the
+op-amps' mismatch switched off in the cell netlists and the cells' mismatch left on, LP
+stayed within 0.1 mV, so the Czarnul cells add next to nothing. The attempts below
 were each run with ``signoff sim signoff/tonebiquad.toml offset --corner tt`` (30 samples)
 and the stab and tune benches at tt.
 
@@ -172,6 +177,47 @@ back. Reaching 15 mV at 3 sigma this way needs about four times the pair area an
 cells, which loads every output four times as hard. Lowering R (a lower VB or a larger
 tuning overdrive) is bounded by the triode margin at ss_cold and by VTUNE at ss_hot. The
 row stays pending.
+
+Operating points
+----------------
+
+When gmin and source stepping both fail, ngspice takes the end of a 10 us transient as the
+operating point and says so only in a note, although the biquad rings down over some
+32 us. Every bench therefore runs ``optran 1 1 1 0 10u 0`` first, which keeps Newton,
+gmin and source stepping and removes the transient fallback, so a failed operating point
+aborts the analysis and the bench stops with an error. The nodesets are solved by
+``make nodeset`` from the netlist that the sign-off simulates, and a test fails when a
+nodeset names a net that the netlist lacks, lacks one that it has, or lies 10 mV or more
+from the operating point of today's netlist.
+
+The offset bench at ff_hot, run sample by sample with the sign-off's seeds on the first
+circuit (the netlist and nodesets before these changes), shows the failure and the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample at ff_hot
+     - First circuit, fallback on
+     - First circuit, fallback off
+     - Present circuit and nodesets
+   * - 6
+     - fell back, -27.2 mV
+     - bench stops (ac aborted)
+     - converges, 5.7 mV
+   * - 28
+     - fell back, -40.9 mV
+     - bench stops (ac aborted)
+     - converges, -3.8 mV
+   * - 29
+     - fell back, 4.3 mV
+     - bench stops (ac aborted)
+     - converges, -1.2 mV
+
+The other 27 samples of the first circuit converged without the fallback. The present
+circuit's column was run after the common-mode changes below. Before the bias cell's PMOS
+diode was enlarged, samples 6 and 28 converged too, but the offset bench stopped on its own
+guard, which refuses a figure from an output more than 50 mV from VCM: their high-pass
+common mode sat 53 and 57 mV under VCM.
 
 Design failures
 ---------------

@@ -6,11 +6,13 @@ xref_switch IREF EN VBN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3.48 as=3
 xref_diode VBN VBN VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=3.48 as=3.48 pd=13.16 ps=13.16
 
 * pmos mirror gate
-* the nfet sink takes four vbn units, 20 uA, into the pmos diode and its cascode
+* the nfet sink takes sixteen vbn units, 80 uA, into four pmos diode units and their cascodes
 * vbp unit density: pfet w=10 l=1 per finger at 20 uA (2 uA per um), cascode w=10 l=0.5 on vbpc
-xbp_sink VBP VBN VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 nf=4 ad=6.96 as=10.44 pd=26.32 ps=39.48
-xbp_cascode VBP VBPC bp_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5.8 as=5.8 pd=21.16 ps=21.16
-xbp_diode bp_mid VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5.8 as=5.8 pd=21.16 ps=21.16
+* four units, since the diode's threshold error moves every tail against the nmos loads
+* and the cmfb must absorb that, which spread the output common mode by 14 mV sigma with one unit
+xbp_sink VBP VBN VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=96 l=8 nf=16 ad=27.84 as=31.32 pd=105.28 ps=118.44
+xbp_cascode VBP VBPC bp_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=17.4 pd=42.32 ps=63.48
+xbp_diode bp_mid VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=11.6 as=17.4 pd=42.32 ps=63.48
 
 * pmos cascode gate
 * w 4 l 4 diode at 10 uA runs at a larger vsg than the mirror unit, the cascode gate's headroom
