@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build spice benches nodeset typical test unit signoff clean
+.PHONY: all build spice benches nodeset typical test unit signoff clean layout
 
 all: typical
 
@@ -21,6 +21,11 @@ benches: benches/stab.sp
 
 benches/stab.sp: benches/make_stab.py
 	$(PYTHON) $< $@
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tbq_integrator.tcl build/layout > build/layout/magic.log
+	test -s build/layout/tbq_integrator.gds
 
 nodeset:
 	$(PYTHON) benches/make_nodeset.py

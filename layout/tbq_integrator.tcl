@@ -1,0 +1,433 @@
+set out [lindex $argv end]
+drc off
+cellname rename (UNNAMED) tbq_integrator
+set errors 0
+
+proc f {x} {format %.3f [expr {round($x * 200) / 200.0}]}
+proc area {x1 y1 x2 y2} {box [f $x1]um [f $y1]um [f $x2]um [f $y2]um}
+proc paintr {layer x1 y1 x2 y2} {area $x1 $y1 $x2 $y2; paint $layer}
+proc via {kind x y s} {area [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}]; sky130::${kind}_draw}
+
+# band of metal4 buses between the pmos and nmos rows, one a net
+set buses {VDDA source_mid_p source_mid_n tail_mid tail cm_tail_mid_p cm_tail_mid_n cm_tail_p cm_tail_n
+  VCM bias_pc bias_p VBPC VBP zero_p zero_n DRIVEP DRIVEN first_p first_n cmfb cm_return OUTP OUTN
+  vgp vgn EN EN_B bias_n VBN INP INN VTUNE_I VB_I VSSA}
+set pitch 1.6
+set band_top [expr {[llength $buses] * $pitch + 1.0}]
+set i 0
+foreach net $buses {
+  set bus_y($net) [expr {$band_top - 1.0 - $i * $pitch}]
+  set bus_x($net) {}
+  incr i
+}
+set stubs {}
+set ports {INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA}
+
+# one generated mos, bars for gate and body on metal1 and for the two diffusion sets on metal2
+# w is one finger, a the even stripes, b the odd ones, ext widens every bar beyond the ring
+proc fet {name type w l nf x yref align gate a b body ext} {
+  global bar centre top bottom half_width
+  set p [expr {$l + 0.29}]
+  set half [expr {$nf * $p / 2.0 + 0.67}]
+  if {$type eq "nfet"} {
+    set dc -0.155; set fby [expr {$w / 2.0 + 0.81}]; set pad0 0.16; set pad1 0.39
+  } else {
+    set dc -0.18; set fby [expr {$w / 2.0 + 0.835}]; set pad0 0.205; set pad1 0.435
+  }
+  set y [expr {$align eq "bottom" ? $yref + $fby : $yref - $fby}]
+  set centre($name) $x
+  set half_width($name) $half
+  set top($name) [expr {$y + $fby}]
+  set bottom($name) [expr {$y - $fby}]
+  area [expr {$x - $half}] [expr {$y - $fby}] [expr {$x - $half}] [expr {$y - $fby}]
+  magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name w $w l $l nf $nf topc 1 botc 0 viagb 100
+  set dtop [expr {$y + $dc + $w / 2.0}]
+  set dbot [expr {$y + $dc - $w / 2.0}]
+  set inner [expr {$nf * $p / 2.0}]
+  if {$w < 4} {
+    set reach [expr {$half + 3.6}]
+  } else {
+    set reach [expr {$half + $ext}]
+  }
+  # gate strap over the top contacts, raised for the via
+  set gy1 [expr {$dtop + $pad0}]
+  set gy2 [expr {$dtop + $pad1 + 0.15}]
+  set gx1 [expr {$reach > $half ? $x - $reach : $x - $inner + 0.145}]
+  set gx2 [expr {$reach > $half ? $x + $reach : $x + $inner - 0.145}]
+  paintr metal1 $gx1 $gy1 $gx2 $gy2
+  set bar($name,g) [list m1 $gx1 $gx2 [expr {($gy1 + $gy2) / 2}] $gate]
+  # ring bottom side, already on metal1
+  set by1 [expr {$dbot - 0.77}]
+  set by2 [expr {$dbot - 0.54}]
+  set bx1 [expr {$x - max($reach, $half - 0.025)}]
+  set bx2 [expr {$x + max($reach, $half - 0.025)}]
+  paintr metal1 $bx1 $by1 $bx2 $by2
+  set bar($name,body) [list m1 $bx1 $bx2 [expr {($by1 + $by2) / 2}] $body]
+  if {$w < 4} {
+    set yc [expr {$y + $dc}]
+    set xa [expr {$x - $p / 2.0}]
+    set xb [expr {$x + $p / 2.0}]
+    via via1 $xa $yc 0.26
+    via via1 $xb $yc 0.26
+    paintr metal2 [expr {$x - $half - 1.6}] [expr {$yc - 0.18}] [expr {$xa + 0.13}] [expr {$yc + 0.18}]
+    paintr metal2 [expr {$xb - 0.13}] [expr {$yc - 0.18}] [expr {$x + $half + 1.6}] [expr {$yc + 0.18}]
+    set bar($name,a) [list m2 [expr {$x - $half - 1.6}] [expr {$xa + 0.13}] $yc $a]
+    set bar($name,b) [list m2 [expr {$xb - 0.13}] [expr {$x + $half + 1.6}] $yc $b]
+  } else {
+    set x1 [expr {$reach > $half ? $x - $reach : $x - $inner - 0.18}]
+    set x2 [expr {$reach > $half ? $x + $reach : $x + $inner + 0.18}]
+    foreach term {a b} y1 [list [expr {$dbot + 0.3}] [expr {$dtop - 1.3}]] {
+      set y2 [expr {$y1 + 1.0}]
+      paintr metal2 $x1 $y1 $x2 $y2
+      set bar($name,$term) [list m2 $x1 $x2 [expr {$y1 + 0.5}] [set $term]]
+      for {set k [expr {$term eq "a" ? 0 : 1}]} {$k <= $nf} {incr k 2} {
+        set xs [expr {$x + ($k - $nf / 2.0) * $p}]
+        area [expr {$xs - 0.13}] [expr {$y1 + 0.05}] [expr {$xs + 0.13}] [expr {$y2 - 0.05}]
+        sky130::via1_draw
+      }
+    }
+  }
+  return [expr {$half}]
+}
+
+# devices left to right from x, spaced by their reach
+proc row {x dir yref align gap specs} {
+  foreach spec $specs {
+    lassign $spec name type w l nf gate a b body ext
+    set half [expr {$nf * ($l + 0.29) / 2.0 + 0.67}]
+    set reach [expr {$w < 4 ? $half + 3.6 : $half + $ext}]
+    set x [expr {$x + $dir * $reach}]
+    fet $name $type $w $l $nf $x $yref $align $gate $a $b $body $ext
+    set x [expr {$x + $dir * ($reach + $gap)}]
+  }
+}
+
+# metal3 from the listed bars at x to the net's bus, with vias where it meets them
+proc wire {dx args} {
+  global bar centre bus_y bus_x stubs half_width
+  set first [lindex $args 0]
+  if {[string is alpha $dx]} {
+    set dx [dict get {al -0.8 ar 0.8 gl -2.8 gr 2.8} $dx]
+    set dx [expr {$dx < 0 ? $dx - $half_width($first) : $dx + $half_width($first)}]
+  }
+  set x [expr {$centre($first) + $dx}]
+  set net ""
+  set ys {}
+  foreach {dev term} $args {
+    lassign $bar($dev,$term) layer x1 x2 y n
+    if {$net eq ""} {set net $n} elseif {$n ne $net} {error "$dev $term is $n, not $net"}
+    if {$x - 0.35 < $x1 || $x + 0.35 > $x2} {error "$dev $term bar misses x $x"}
+    if {$layer eq "m1"} {via via1 $x $y 0.26}
+    via via2 $x $y 0.28
+    lappend ys $y
+  }
+  lappend ys $bus_y($net)
+  set y1 [tcl::mathfunc::min {*}$ys]
+  set y2 [tcl::mathfunc::max {*}$ys]
+  paintr metal3 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}]
+  via via3 $x $bus_y($net) 0.32
+  lappend bus_x($net) $x
+  lappend stubs [list $net $x $y1 $y2 $args]
+}
+
+set yp1 [expr {$band_top + 4}]
+set yp2 [expr {$yp1 + 19.67}]
+set yn1 -4
+set yn2 -15
+set yn3 -32
+set yn4 -41
+
+# pmos, input quad at the centre, halves of 18 fingers crossed
+row -1.5 -1 $yp2 bottom 4 {
+  {input_p_1 pfet 15 3 18 vgp tail first_p tail 0}
+  {source_cascode_p pfet 10 0.5 24 bias_pc source_mid_p DRIVEP VDDA 0}
+  {source_p pfet 10 1 24 bias_p VDDA source_mid_p VDDA 0}
+}
+row 1.5 1 $yp2 bottom 4 {
+  {input_n_1 pfet 15 3 18 vgn tail first_n tail 0}
+  {source_cascode_n pfet 10 0.5 24 bias_pc source_mid_n DRIVEN VDDA 0}
+  {source_n pfet 10 1 24 bias_p VDDA source_mid_n VDDA 0}
+}
+row -1.5 -1 $yp1 bottom 4 {
+  {input_n_2 pfet 15 3 18 vgn tail first_n tail 0}
+  {tail pfet 10 1 10 bias_p VDDA tail_mid VDDA 0}
+  {cm_tail_p pfet 10 1 2 bias_p VDDA cm_tail_mid_p VDDA 3}
+  {cm_tail_cascode_p pfet 10 0.5 2 bias_pc cm_tail_mid_p cm_tail_p VDDA 3}
+  {cm_sense_p pfet 10 1 2 OUTP cm_tail_p cmfb cm_tail_p 3}
+  {cm_reference_p pfet 10 1 2 VCM cm_tail_p cm_return cm_tail_p 3}
+  {off_bias_p pfet 1 0.5 1 EN VDDA bias_p VDDA 0}
+  {pass_bias_p pfet 2 0.5 1 EN_B VBP bias_p VDDA 0}
+}
+row 1.5 1 $yp1 bottom 4 {
+  {input_p_2 pfet 15 3 18 vgp tail first_p tail 0}
+  {tail_cascode pfet 10 0.5 10 bias_pc tail_mid tail VDDA 0}
+  {cm_tail_n pfet 10 1 2 bias_p VDDA cm_tail_mid_n VDDA 3}
+  {cm_tail_cascode_n pfet 10 0.5 2 bias_pc cm_tail_mid_n cm_tail_n VDDA 3}
+  {cm_sense_n pfet 10 1 2 OUTN cm_tail_n cmfb cm_tail_n 3}
+  {cm_reference_n pfet 10 1 2 VCM cm_tail_n cm_return cm_tail_n 3}
+  {off_bias_pc pfet 1 0.5 1 EN VDDA bias_pc VDDA 0}
+  {pass_bias_pc pfet 2 0.5 1 EN_B VBPC bias_pc VDDA 0}
+}
+
+# nmos
+row -1.5 -1 $yn1 top 3 {
+  {load_fixed_p nfet 6 8 12 bias_n VSSA first_p VSSA 0}
+  {load_cmfb_p nfet 6 8 4 cmfb VSSA first_p VSSA 0}
+}
+row 1.5 1 $yn1 top 3 {
+  {load_fixed_n nfet 6 8 12 bias_n VSSA first_n VSSA 0}
+  {load_cmfb_n nfet 6 8 4 cmfb VSSA first_n VSSA 0}
+}
+row -1.5 -1 $yn2 top 3 {
+  {driver_p nfet 12 2 32 first_p VSSA DRIVEP VSSA 0}
+  {cm_diode nfet 6 8 4 cmfb VSSA cmfb VSSA 0}
+}
+row 1.5 1 $yn2 top 3 {
+  {driver_n nfet 12 2 32 first_n VSSA DRIVEN VSSA 0}
+  {cm_return nfet 6 8 4 cm_return VSSA cm_return VSSA 0}
+}
+
+# czarnul quad, each tuning pair on a diagonal
+row -1.5 -1 $yn3 top 2 {
+  {cell_1 nfet 4 14 1 VTUNE_I INP vgn VSSA 0}
+  {clamp_p nfet 2 0.5 1 EN_B VSSA DRIVEP VSSA 0}
+  {short_p nfet 2 0.5 1 EN_B vgn OUTP VSSA 0}
+  {off_first_p nfet 1 0.5 1 EN_B VSSA first_p VSSA 0}
+  {pass_bias_p_n nfet 2 0.5 1 EN VBP bias_p VSSA 0}
+  {off_cmfb nfet 1 0.5 1 EN_B VSSA cmfb VSSA 0}
+  {pass_bias_n nfet 0.42 8 1 EN VBN bias_n VSSA 0}
+}
+row 1.5 1 $yn3 top 2 {
+  {cell_2 nfet 4 14 1 VB_I INP vgp VSSA 0}
+  {clamp_n nfet 2 0.5 1 EN_B VSSA DRIVEN VSSA 0}
+  {short_n nfet 2 0.5 1 EN_B vgp OUTN VSSA 0}
+  {off_first_n nfet 1 0.5 1 EN_B VSSA first_n VSSA 0}
+  {pass_bias_pc_n nfet 2 0.5 1 EN VBPC bias_pc VSSA 0}
+  {off_bias_n nfet 1 0.5 1 EN_B VSSA bias_n VSSA 0}
+}
+row -1.5 -1 $yn4 top 2 {
+  {cell_3 nfet 4 14 1 VB_I INN vgn VSSA 0}
+}
+row 1.5 1 $yn4 top 2 {
+  {cell_4 nfet 4 14 1 VTUNE_I INN vgp VSSA 0}
+}
+
+# a stub at an absolute x
+proc wire_at {x args} {
+  global centre
+  wire [expr {$x - $centre([lindex $args 0])}] {*}$args
+}
+
+# input quad, one stub for each column's tail
+foreach {column far near sign} {-31.78 input_p_1 input_n_2 -1 31.78 input_n_1 input_p_2 1} {
+  wire_at [expr {$column - 20}] $far a $far body $near a $near body
+  wire_at [expr {$column + 20}] $far a $far body $near a $near body
+  wire [expr {$sign * 10}] $far b
+  wire [expr {$sign * -8}] $far g
+  wire [expr {$sign * 5}] $near b
+  wire [expr {$sign * -3}] $near g
+}
+
+# second stage and tail, left
+wire_at -85 source_cascode_p g
+wire_at -83 source_cascode_p a
+wire_at -81 source_cascode_p b
+wire_at -79 source_cascode_p body tail a tail body
+wire_at -77 tail g
+wire_at -73 tail b
+wire_at -114.5 source_p g
+wire_at -112.5 source_p a source_p body
+wire_at -110.5 source_p a source_p body
+wire_at -98.5 source_p b
+wire_at -96.5 source_p a source_p body
+# second stage and tail, right
+wire_at 81.2 source_cascode_n g
+wire_at 79.2 source_cascode_n a
+wire_at 77.2 source_cascode_n b
+wire_at 75.2 source_cascode_n body
+wire_at 74 tail_cascode g
+wire_at 72 tail_cascode body
+wire_at 70 tail_cascode a
+wire_at 68 tail_cascode b
+wire_at 115 source_n g
+wire_at 113 source_n a source_n body
+wire_at 104 source_n a source_n body
+wire_at 102 source_n b
+
+# cmfb pairs and their tails
+wire_at -93.5 cm_tail_p g
+wire_at -91.5 cm_tail_p a cm_tail_p body
+wire_at -89.5 cm_tail_p b
+wire_at -106.5 cm_tail_cascode_p g
+wire_at -104.5 cm_tail_cascode_p a
+wire_at -102.5 cm_tail_cascode_p b
+wire_at -100.5 cm_tail_cascode_p body
+wire_at -120.5 cm_sense_p g
+wire_at -118.5 cm_sense_p a cm_sense_p body
+wire_at -116.5 cm_sense_p b
+wire_at -134.5 cm_reference_p g
+wire_at -132.5 cm_reference_p a cm_reference_p body
+wire_at -130.5 cm_reference_p b
+wire_at 87.2 cm_tail_n g
+wire_at 85.2 cm_tail_n a cm_tail_n body
+wire_at 83.2 cm_tail_n b
+wire_at 100 cm_tail_cascode_n g
+wire_at 98 cm_tail_cascode_n a
+wire_at 96 cm_tail_cascode_n b
+wire_at 94 cm_tail_cascode_n body
+wire_at 111 cm_sense_n g
+wire_at 109 cm_sense_n a cm_sense_n body
+wire_at 107 cm_sense_n b
+wire_at 125 cm_reference_n g
+wire_at 123 cm_reference_n a cm_reference_n body
+wire_at 121 cm_reference_n b
+
+# bias switches
+foreach dev {off_bias_p off_bias_pc off_first_p off_first_n off_cmfb off_bias_n clamp_p clamp_n} {
+  wire al $dev a $dev body
+  wire ar $dev b
+  wire gl $dev g
+}
+foreach dev {pass_bias_p pass_bias_pc pass_bias_p_n pass_bias_pc_n short_p short_n pass_bias_n} {
+  wire al $dev a
+  wire ar $dev b
+  wire gl $dev g
+  wire gr $dev body
+}
+
+# czarnul quad
+wire_at -15.5 cell_1 g
+wire_at -13 cell_1 a
+wire_at -10.5 cell_1 body cell_3 body
+wire_at -8 cell_1 b cell_3 b
+wire_at -5.5 cell_3 a
+wire_at -3 cell_3 g
+wire_at 3 cell_2 g
+wire_at 5.5 cell_2 a
+wire_at 8 cell_2 b cell_4 b
+wire_at 10.5 cell_2 body cell_4 body
+wire_at 13 cell_4 a
+wire_at 15.5 cell_4 g
+
+# second stage drivers and first stage loads
+wire_at -19.5 driver_p b
+wire_at -64.5 driver_p b
+wire_at -29.5 driver_p a driver_p body
+wire_at -42 driver_p g
+wire_at -95 cm_diode g cm_diode b
+wire_at -100 cm_diode a cm_diode body
+wire_at -82 load_fixed_p g
+wire_at -69.1 load_fixed_p a load_fixed_p body
+wire_at -35.1 load_fixed_p a load_fixed_p body
+wire_at -57.8 load_fixed_p b
+wire_at -46.5 load_fixed_p b
+wire_at -127 load_cmfb_p g
+wire_at -120 load_cmfb_p a load_cmfb_p body
+wire_at -112 load_cmfb_p b
+wire_at 17.7 driver_n b
+wire_at 73.5 driver_n b
+wire_at 28.5 driver_n a driver_n body
+wire_at 51.1 driver_n g
+wire_at 95 cm_return g cm_return b
+wire_at 100 cm_return a cm_return body
+wire_at 85 load_fixed_n g
+wire_at 69.1 load_fixed_n a load_fixed_n body
+wire_at 23.8 load_fixed_n a load_fixed_n body
+wire_at 57.8 load_fixed_n b
+wire_at 46.5 load_fixed_n b
+wire_at 130 load_cmfb_n g
+wire_at 120 load_cmfb_n a load_cmfb_n body
+wire_at 114 load_cmfb_n b
+
+# integrating capacitors, 8 by 4 units in a checkerboard of P (top vgn, bottom OUTP) and N (top vgp, bottom OUTN),
+# in a ring of dummies shorted to VSSA, joined by metal5 row buses and metal3 trunks on the left
+# rows 2 and 3 straddle the band buses that cross the trunks
+set x0 196.0
+set y0 -52.2
+set unit 25
+set rows {vgn 8.4 OUTP 3.2 vgp -2.0 OUTN -7.2}
+foreach {net dx} {OUTN -17 vgp -20 OUTP -23 vgn -26 VSSA -29} {set trunk($net) [expr {$x0 + $dx}]}
+for {set c 0} {$c < 10} {incr c} {
+  for {set r 0} {$r < 6} {incr r} {
+    set ux [expr {$x0 + 29 * $c}]
+    set uy [expr {$y0 + 28 * $r}]
+    area [expr {$ux - 13.43}] [expr {$uy - 12.7}] [expr {$ux - 13.43}] [expr {$uy - 12.7}]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cap_${c}_${r} w $unit l $unit
+    if {$c == 0 || $c == 9 || $r == 0 || $r == 5} {
+      paintr metal4 [expr {$ux + 11.4}] [expr {$uy - 1}] [expr {$ux + 13.41}] [expr {$uy + 1}]
+      if {($r == 0 || $r == 5) && $c < 9} {
+        paintr metal4 [expr {$ux + 13}] [expr {$uy - 1}] [expr {$ux + 16.1}] [expr {$uy + 1}]
+      }
+      if {($c == 0 || $c == 9) && $r < 5} {
+        paintr metal4 [expr {$ux - 1}] [expr {$uy + 12}] [expr {$ux + 1}] [expr {$uy + 16}]
+      }
+      continue
+    }
+    if {($c + $r) % 2 == 0} {set upper vgn; set plate OUTP} else {set upper vgp; set plate OUTN}
+    set ty [expr {$uy + [dict get $rows $upper]}]
+    set by [expr {$uy + [dict get $rows $plate]}]
+    # vias beside the plates, since via4 may not sit on the cell's contacts
+    paintr metal4 [expr {$ux - 14.75}] [expr {$ty - 0.8}] [expr {$ux - 13}] [expr {$ty + 0.8}]
+    paintr metal4 [expr {$ux + 12.93}] [expr {$by - 0.8}] [expr {$ux + 14.75}] [expr {$by + 0.8}]
+    via via4 [expr {$ux - 14}] $ty 1.18
+    via via4 [expr {$ux + 14}] $by 1.18
+  }
+}
+set xend [expr {$x0 + 29 * 8 + 15.2}]
+for {set r 1} {$r < 5} {incr r} {
+  set uy [expr {$y0 + 28 * $r}]
+  foreach {net dy} $rows {
+    set y [expr {$uy + $dy}]
+    paintr metal5 [expr {$trunk(vgn) - 1}] [expr {$y - 1}] $xend [expr {$y + 1}]
+    paintr metal4 [expr {$trunk($net) - 0.8}] [expr {$y - 0.8}] [expr {$trunk($net) + 0.8}] [expr {$y + 0.8}]
+    via via4 $trunk($net) $y 1.18
+    via via3 $trunk($net) $y 0.6
+    lappend trunk_y($net) $y
+  }
+}
+set uy $y0
+paintr metal4 [expr {$trunk(VSSA) - 0.8}] [expr {$uy - 1}] [expr {$x0 - 12}] [expr {$uy + 1}]
+via via3 $trunk(VSSA) $uy 0.6
+lappend trunk_y(VSSA) $uy
+foreach net {OUTN vgp OUTP vgn VSSA} {
+  set x $trunk($net)
+  lappend trunk_y($net) $bus_y($net)
+  set y1 [expr {[tcl::mathfunc::min {*}$trunk_y($net)] - 0.8}]
+  set y2 [expr {[tcl::mathfunc::max {*}$trunk_y($net)] + 0.8}]
+  paintr metal3 [expr {$x - 0.6}] $y1 [expr {$x + 0.6}] $y2
+  via via3 $x $bus_y($net) 0.6
+  lappend bus_x($net) $x
+}
+
+# stubs of different nets must not meet
+foreach s1 $stubs {
+  foreach s2 $stubs {
+    lassign $s1 n1 x1 a1 b1 d1
+    lassign $s2 n2 x2 a2 b2 d2
+    if {$n1 ne $n2 && $x1 < $x2 + 1.2 && $x2 < $x1 + 1.2 && $a1 < $b2 + 1.0 && $a2 < $b1 + 1.0} {
+      puts "CONFLICT $n1 at $x1 ($d1) meets $n2 at $x2 ($d2)"
+      incr errors
+    }
+  }
+}
+
+# buses
+foreach net $buses {
+  if {[llength $bus_x($net)] == 0} {puts "EMPTY bus $net"; continue}
+  set x1 [expr {[tcl::mathfunc::min {*}$bus_x($net)] - 0.5}]
+  set x2 [expr {[tcl::mathfunc::max {*}$bus_x($net)] + 0.5}]
+  paintr metal4 $x1 [expr {$bus_y($net) - 0.4}] $x2 [expr {$bus_y($net) + 0.4}]
+  area $x1 [expr {$bus_y($net) - 0.4}] [expr {$x1 + 0.8}] [expr {$bus_y($net) + 0.4}]
+  label $net c metal4
+  set index [lsearch $ports $net]
+  if {$index >= 0} {port make [expr {$index + 1}]}
+}
+foreach {net use} {VDDA power VSSA ground} {port $net use $use}
+if {$errors > 0} {puts stderr "$errors stub conflicts"; exit 1}
+
+cd $out
+set cells {}
+foreach cell [cellname list allcells] {if {$cell ne "(UNNAMED)"} {lappend cells $cell}}
+writeall force {*}$cells
+gds write tbq_integrator.gds
+quit -noprompt
