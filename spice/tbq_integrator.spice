@@ -9,12 +9,4 @@ xcap vgn OUTP vgp OUTN tbq_cint
 * w 2 l 0.5 is 1.35 kohm at tt and 2.0 kohm at ss_hot with its channel at 0.6 V, so 20 pF empties in well under 1 us
 xsp vgn EN_B OUTP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
 xsn vgp EN_B OUTN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-
-* wire load estimates
-* virtual ground, about 400 um of met2 at 0.1 fF/um plus via stacks
-cwvp vgp VSSA 50f
-cwvn vgn VSSA 50f
-* output, 10000 um2 of met3 bottom plate at 0.03 fF/um2 plus 500 um of met2
-cwop OUTP VSSA 350f
-cwon OUTN VSSA 350f
 .ends tbq_integrator
