@@ -10,7 +10,7 @@ proc via {kind x y s} {area [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s
 
 # band of metal4 buses between the pmos and nmos rows, one a net
 set buses {VDDA source_mid_p source_mid_n tail_mid tail cm_tail_mid_p cm_tail_mid_n cm_tail_p cm_tail_n
-  VCM bias_pc bias_p VBPC VBP zero_p zero_n DRIVEP DRIVEN first_p first_n cmfb cm_return OUTP OUTN
+  VCM bias_pc bias_p VBPC VBP DRIVEP DRIVEN first_p first_n cmfb cm_return OUTP OUTN
   vgp vgn EN EN_B bias_n VBN INP INN VTUNE_I VB_I VSSA}
 set pitch 1.6
 set band_top [expr {[llength $buses] * $pitch + 1.0}]
@@ -340,10 +340,10 @@ wire_at 120 load_cmfb_n a load_cmfb_n body
 wire_at 114 load_cmfb_n b
 
 # integrating capacitors, 8 by 4 units in a checkerboard of P (top vgn, bottom OUTP) and N (top vgp, bottom OUTN),
-# in a ring of dummies shorted to VSSA, joined by metal5 row buses and metal3 trunks on the left
-# rows 2 and 3 straddle the band buses that cross the trunks
-set x0 196.0
-set y0 -52.2
+# in a ring of dummies shorted to VSSA, below right of the op-amp,
+# joined by metal5 row buses and by metal3 trunks on the left that rise to the band
+set x0 190.0
+set y0 -210.0
 set unit 25
 set rows {vgn 8.4 OUTP 3.2 vgp -2.0 OUTN -7.2}
 foreach {net dx} {OUTN -17 vgp -20 OUTP -23 vgn -26 VSSA -29} {set trunk($net) [expr {$x0 + $dx}]}
@@ -399,6 +399,75 @@ foreach net {OUTN vgp OUTP vgn VSSA} {
   lappend bus_x($net) $x
 }
 
+# miller compensation beside each half, the null resistor between the op-amp and a column of units
+set miller_unit 23
+set miller_count 4
+set null_device sky130_fd_pr__res_high_po_1p41
+set null_length 3.97
+
+proc centre_on {name x y} {
+  select cell $name
+  lassign [box values] x1 y1 x2 y2
+  move to [f [expr {$x - ($x2 - $x1) / 400.0}]]um [f [expr {$y - ($y2 - $y1) / 400.0}]]um
+  select clear
+}
+# vias from metal1 up to metal4, or metal5
+proc stack {x y {top 4}} {
+  via via1 $x $y 0.8
+  via via2 $x $y 0.8
+  via via3 $x $y 0.8
+  if {$top == 5} {
+    paintr metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    via via4 $x $y 1.18
+  }
+}
+proc via45 {x y} {
+  paintr metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+  via via4 $x $y 1.18
+}
+
+set a $miller_unit
+set pitch_unit [expr {$a + 1.6}]
+set middle [expr {$miller_count / 2}]
+foreach side {p n} sign {-1 1} {
+  set first $bus_y(first_$side)
+  set drive $bus_y(DRIVE[string toupper $side])
+  set xr [expr {$sign * 178.0}]
+  set xc [expr {$sign * (178.0 + 6.0 + $a / 2.0 + 0.93 + 1.27)}]
+  # the bottom pad sits on the first-stage bus, the top pad takes the zero
+  set yr [expr {$first + $null_length / 2.0 + 0.9975}]
+  set ytop [expr {$yr + $null_length / 2.0 + 0.9975}]
+  set yc [expr {$ytop - ($middle - ($miller_count - 1) / 2.0) * $pitch_unit}]
+  area 0 0 0 0
+  magic::gencell sky130::$null_device null_$side l $null_length
+  centre_on null_$side $xr $yr
+  area 0 0 0 0
+  magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 miller_$side w $a l $a ny $miller_count
+  centre_on miller_$side $xc $yc
+  stack $xr $first
+  lappend bus_x(first_$side) $xr
+  set strip [expr {$xc + $a / 2.0 + 0.41}]
+  set plate [expr {$xc - $a / 2.0 - 0.535}]
+  if {$side eq "p"} {
+    # the column's bottom plate strip faces the op-amp, the zero crosses it on metal5
+    lappend bus_x(DRIVEP) [expr {$strip + 0.1}]
+    stack $xr $ytop 5
+    paintr metal4 [expr {$plate - 2.4}] [expr {$ytop - 0.8}] [expr {$plate + 0.5}] [expr {$ytop + 0.8}]
+    via via4 [expr {$plate - 1.6}] $ytop 1.18
+    paintr metal5 [expr {$plate - 2.4}] [expr {$ytop - 0.8}] [expr {$xr + 0.8}] [expr {$ytop + 0.8}]
+  } else {
+    # the strip faces away, so the output crosses the column on metal5
+    stack $xr $ytop
+    paintr metal4 $xr [expr {$ytop - 0.4}] [expr {$plate + 0.5}] [expr {$ytop + 0.4}]
+    set xv [expr {$plate - 2.5}]
+    lappend bus_x(DRIVEN) $xv
+    via45 $xv $drive
+    paintr metal4 [expr {$strip - 0.1}] [expr {$drive - 0.8}] [expr {$strip + 2.5}] [expr {$drive + 0.8}]
+    via via4 [expr {$strip + 1.7}] $drive 1.18
+    paintr metal5 [expr {$xv - 0.8}] [expr {$drive - 0.8}] [expr {$strip + 2.5}] [expr {$drive + 0.8}]
+  }
+}
+
 # stubs of different nets must not meet
 foreach s1 $stubs {
   foreach s2 $stubs {
@@ -413,7 +482,6 @@ foreach s1 $stubs {
 
 # buses
 foreach net $buses {
-  if {[llength $bus_x($net)] == 0} {puts "EMPTY bus $net"; continue}
   set x1 [expr {[tcl::mathfunc::min {*}$bus_x($net)] - 0.5}]
   set x2 [expr {[tcl::mathfunc::max {*}$bus_x($net)] + 0.5}]
   paintr metal4 $x1 [expr {$bus_y($net) - 0.4}] $x2 [expr {$bus_y($net) + 0.4}]
