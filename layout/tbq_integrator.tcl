@@ -91,7 +91,10 @@ proc fet {name type w l nf x yref align gate a b body ext} {
 }
 
 # devices left to right from x, spaced by their reach
+# returns the row's far edge, the top of a row that rises or the bottom of one that hangs
 proc row {x dir yref align gap specs} {
+  global top bottom
+  set edge $yref
   foreach spec $specs {
     lassign $spec name type w l nf gate a b body ext
     set half [expr {$nf * ($l + 0.29) / 2.0 + 0.67}]
@@ -99,7 +102,9 @@ proc row {x dir yref align gap specs} {
     set x [expr {$x + $dir * $reach}]
     fet $name $type $w $l $nf $x $yref $align $gate $a $b $body $ext
     set x [expr {$x + $dir * ($reach + $gap)}]
+    set edge [expr {$align eq "bottom" ? max($edge, $top($name)) : min($edge, $bottom($name))}]
   }
+  return $edge
 }
 
 # metal3 from the listed bars at x to the net's bus, with vias where it meets them
@@ -131,24 +136,10 @@ proc wire {dx args} {
 }
 
 set yp1 [expr {$band_top + 4}]
-set yp2 [expr {$yp1 + 19.67}]
 set yn1 -4
-set yn2 -15
-set yn3 -32
-set yn4 -41
 
 # pmos, input quad at the centre, halves of 18 fingers crossed
-row -1.5 -1 $yp2 bottom 4 {
-  {input_p_1 pfet 15 3 18 vgp tail first_p tail 0}
-  {source_cascode_p pfet 10 0.5 24 bias_pc source_mid_p DRIVEP VDDA 0}
-  {source_p pfet 10 1 24 bias_p VDDA source_mid_p VDDA 0}
-}
-row 1.5 1 $yp2 bottom 4 {
-  {input_n_1 pfet 15 3 18 vgn tail first_n tail 0}
-  {source_cascode_n pfet 10 0.5 24 bias_pc source_mid_n DRIVEN VDDA 0}
-  {source_n pfet 10 1 24 bias_p VDDA source_mid_n VDDA 0}
-}
-row -1.5 -1 $yp1 bottom 4 {
+set left [row -1.5 -1 $yp1 bottom 4 {
   {input_n_2 pfet 15 3 18 vgn tail first_n tail 0}
   {tail pfet 10 1 10 bias_p VDDA tail_mid VDDA 0}
   {cm_tail_p pfet 10 1 2 bias_p VDDA cm_tail_mid_p VDDA 3}
@@ -157,8 +148,8 @@ row -1.5 -1 $yp1 bottom 4 {
   {cm_reference_p pfet 10 1 2 VCM cm_tail_p cm_return cm_tail_p 3}
   {off_bias_p pfet 1 0.5 1 EN VDDA bias_p VDDA 0}
   {pass_bias_p pfet 2 0.5 1 EN_B VBP bias_p VDDA 0}
-}
-row 1.5 1 $yp1 bottom 4 {
+}]
+set right [row 1.5 1 $yp1 bottom 4 {
   {input_p_2 pfet 15 3 18 vgp tail first_p tail 0}
   {tail_cascode pfet 10 0.5 10 bias_pc tail_mid tail VDDA 0}
   {cm_tail_n pfet 10 1 2 bias_p VDDA cm_tail_mid_n VDDA 3}
@@ -167,28 +158,41 @@ row 1.5 1 $yp1 bottom 4 {
   {cm_reference_n pfet 10 1 2 VCM cm_tail_n cm_return cm_tail_n 3}
   {off_bias_pc pfet 1 0.5 1 EN VDDA bias_pc VDDA 0}
   {pass_bias_pc pfet 2 0.5 1 EN_B VBPC bias_pc VDDA 0}
-}
+}]
 
+set yp2 [expr {max($left, $right) + 3}]
+set left [row -1.5 -1 $yp2 bottom 4 {
+  {input_p_1 pfet 15 3 18 vgp tail first_p tail 0}
+  {source_cascode_p pfet 10 0.5 24 bias_pc source_mid_p DRIVEP VDDA 0}
+  {source_p pfet 10 1 24 bias_p VDDA source_mid_p VDDA 0}
+}]
+set right [row 1.5 1 $yp2 bottom 4 {
+  {input_n_1 pfet 15 3 18 vgn tail first_n tail 0}
+  {source_cascode_n pfet 10 0.5 24 bias_pc source_mid_n DRIVEN VDDA 0}
+  {source_n pfet 10 1 24 bias_p VDDA source_mid_n VDDA 0}
+}]
 # nmos
-row -1.5 -1 $yn1 top 3 {
+set left [row -1.5 -1 $yn1 top 3 {
   {load_fixed_p nfet 6 8 12 bias_n VSSA first_p VSSA 0}
   {load_cmfb_p nfet 6 8 4 cmfb VSSA first_p VSSA 0}
-}
-row 1.5 1 $yn1 top 3 {
+}]
+set right [row 1.5 1 $yn1 top 3 {
   {load_fixed_n nfet 6 8 12 bias_n VSSA first_n VSSA 0}
   {load_cmfb_n nfet 6 8 4 cmfb VSSA first_n VSSA 0}
-}
-row -1.5 -1 $yn2 top 3 {
+}]
+set yn2 [expr {min($left, $right) - 3}]
+set left [row -1.5 -1 $yn2 top 3 {
   {driver_p nfet 12 2 32 first_p VSSA DRIVEP VSSA 0}
   {cm_diode nfet 6 8 4 cmfb VSSA cmfb VSSA 0}
-}
-row 1.5 1 $yn2 top 3 {
+}]
+set right [row 1.5 1 $yn2 top 3 {
   {driver_n nfet 12 2 32 first_n VSSA DRIVEN VSSA 0}
   {cm_return nfet 6 8 4 cm_return VSSA cm_return VSSA 0}
-}
+}]
 
+set yn3 [expr {min($left, $right) - 3}]
 # czarnul quad, each tuning pair on a diagonal
-row -1.5 -1 $yn3 top 2 {
+set left [row -1.5 -1 $yn3 top 2 {
   {cell_1 nfet 4 14 1 VTUNE_I INP vgn VSSA 0}
   {clamp_p nfet 2 0.5 1 EN_B VSSA DRIVEP VSSA 0}
   {short_p nfet 2 0.5 1 EN_B vgn OUTP VSSA 0}
@@ -196,15 +200,16 @@ row -1.5 -1 $yn3 top 2 {
   {pass_bias_p_n nfet 2 0.5 1 EN VBP bias_p VSSA 0}
   {off_cmfb nfet 1 0.5 1 EN_B VSSA cmfb VSSA 0}
   {pass_bias_n nfet 0.42 8 1 EN VBN bias_n VSSA 0}
-}
-row 1.5 1 $yn3 top 2 {
+}]
+set right [row 1.5 1 $yn3 top 2 {
   {cell_2 nfet 4 14 1 VB_I INP vgp VSSA 0}
   {clamp_n nfet 2 0.5 1 EN_B VSSA DRIVEN VSSA 0}
   {short_n nfet 2 0.5 1 EN_B vgp OUTN VSSA 0}
   {off_first_n nfet 1 0.5 1 EN_B VSSA first_n VSSA 0}
   {pass_bias_pc_n nfet 2 0.5 1 EN VBPC bias_pc VSSA 0}
   {off_bias_n nfet 1 0.5 1 EN_B VSSA bias_n VSSA 0}
-}
+}]
+set yn4 [expr {min($left, $right) - 3}]
 row -1.5 -1 $yn4 top 2 {
   {cell_3 nfet 4 14 1 VB_I INN vgn VSSA 0}
 }
