@@ -26,6 +26,7 @@ layout:
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tbq_integrator.tcl build/layout > build/layout/magic.log
 	test -s build/layout/tbq_integrator.gds
+	$${PYTHON_EXE:-python3} -c "import klayout.lay as lay; view = lay.LayoutView(); view.load_layout('build/layout/tbq_integrator.gds'); view.load_layer_props('$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp'); view.max_hier(); view.zoom_fit(); view.save_image('doc/tbq_integrator.png', 1400, 900)"
 
 nodeset:
 	$(PYTHON) benches/make_nodeset.py

@@ -283,9 +283,9 @@ wire_at 94 cm_tail_cascode_n body
 wire_at 111 cm_sense_n g
 wire_at 109 cm_sense_n a cm_sense_n body
 wire_at 107 cm_sense_n b
-wire_at 125 cm_reference_n g
-wire_at 123 cm_reference_n a cm_reference_n body
-wire_at 121 cm_reference_n b
+wire_at 127 cm_reference_n g
+wire_at 125 cm_reference_n a cm_reference_n body
+wire_at 123 cm_reference_n b
 
 # bias switches
 foreach dev {off_bias_p off_bias_pc off_first_p off_first_n off_cmfb off_bias_n clamp_p clamp_n} {
@@ -345,13 +345,13 @@ wire_at 120 load_cmfb_n a load_cmfb_n body
 wire_at 114 load_cmfb_n b
 
 # integrating capacitors, 8 by 4 units in a checkerboard of P (top vgn, bottom OUTP) and N (top vgp, bottom OUTN),
-# in a ring of dummies shorted to VSSA, below right of the op-amp,
-# joined by metal5 row buses and by metal3 trunks on the left that rise to the band
-set x0 190.0
+# in a ring of dummies shorted to VSSA, under the op-amp,
+# joined by metal5 row buses and by metal3 trunks on the right that rise to the band beside the nmos rows
+set x0 -116.0
 set y0 -210.0
 set unit 25
 set rows {vgn 8.4 OUTP 3.2 vgp -2.0 OUTN -7.2}
-foreach {net dx} {OUTN -17 vgp -20 OUTP -23 vgn -26 VSSA -29} {set trunk($net) [expr {$x0 + $dx}]}
+foreach {net dx} {OUTN 17 vgp 20 OUTP 23 vgn 26 VSSA 29} {set trunk($net) [expr {$x0 + 29 * 9 + $dx}]}
 for {set c 0} {$c < 10} {incr c} {
   for {set r 0} {$r < 6} {incr r} {
     set ux [expr {$x0 + 29 * $c}]
@@ -378,12 +378,12 @@ for {set c 0} {$c < 10} {incr c} {
     via via4 [expr {$ux + 14}] $by 1.18
   }
 }
-set xend [expr {$x0 + 29 * 8 + 15.2}]
+set xstart [expr {$x0 + 13}]
 for {set r 1} {$r < 5} {incr r} {
   set uy [expr {$y0 + 28 * $r}]
   foreach {net dy} $rows {
     set y [expr {$uy + $dy}]
-    paintr metal5 [expr {$trunk(vgn) - 1}] [expr {$y - 1}] $xend [expr {$y + 1}]
+    paintr metal5 $xstart [expr {$y - 1}] [expr {$trunk(vgn) + 1}] [expr {$y + 1}]
     paintr metal4 [expr {$trunk($net) - 0.8}] [expr {$y - 0.8}] [expr {$trunk($net) + 0.8}] [expr {$y + 0.8}]
     via via4 $trunk($net) $y 1.18
     via via3 $trunk($net) $y 0.6
@@ -391,7 +391,7 @@ for {set r 1} {$r < 5} {incr r} {
   }
 }
 set uy $y0
-paintr metal4 [expr {$trunk(VSSA) - 0.8}] [expr {$uy - 1}] [expr {$x0 - 12}] [expr {$uy + 1}]
+paintr metal4 [expr {$x0 + 29 * 9 + 11.4}] [expr {$uy - 1}] [expr {$trunk(VSSA) + 0.8}] [expr {$uy + 1}]
 via via3 $trunk(VSSA) $uy 0.6
 lappend trunk_y(VSSA) $uy
 foreach net {OUTN vgp OUTP vgn VSSA} {
