@@ -22,8 +22,9 @@ op
 * stop on a transient fallback, which leaves the outputs away from the common mode
 let common = (v(bpp) + v(bpn))/2 - v(xdut.vcm)
 let differential = v(bpp) - v(bpn)
-if abs(common) > 0.1 | abs(differential) > 0.1
-  echo error: the operating point is off, band-pass outputs at $&common V common and $&differential V differential from vcm
+echo operating point: band-pass outputs $&common V from vcm in common mode and $&differential V apart
+if abs(common) > 0.03 | abs(differential) > 0.03
+  echo error: the band-pass outputs are off their operating point, as a transient fallback leaves them
   quit 1
 end
 destroy all
