@@ -10,8 +10,8 @@ proc via {kind x y s} {area [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s
 
 # band of metal4 buses between the pmos and nmos rows, one a net
 set buses {VDDA source_mid_p source_mid_n tail_mid tail cm_tail_mid_p cm_tail_mid_n cm_tail_p cm_tail_n
-  VCM bias_pc bias_p VBPC VBP DRIVEP DRIVEN first_p first_n cmfb cm_return OUTP OUTN
-  vgp vgn EN EN_B bias_n VBN INP INN VTUNE_I VB_I VSSA}
+  VCM bias_pc bias_p VBPC VBP zero_p zero_n DRIVEP DRIVEN first_p first_n zero_gate cmfb cm_return OUTP OUTN
+  vgp vgn EN EN_B bias_n zero_mid VBN INP INN VTUNE_I VB_I VSSA}
 set pitch 1.6
 set band_top [expr {[llength $buses] * $pitch + 1.0}]
 set i 0
@@ -27,6 +27,7 @@ set ports {INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B
 # w is one finger, a the even stripes, b the odd ones, ext widens every bar beyond the ring
 proc fet {name type w l nf x yref align gate a b body ext} {
   global bar centre top bottom half_width
+  # finger pitch and offsets as the kit's generator draws them with top gate contacts only
   set p [expr {$l + 0.29}]
   set half [expr {$nf * $p / 2.0 + 0.67}]
   if {$type eq "nfet"} {
@@ -44,6 +45,7 @@ proc fet {name type w l nf x yref align gate a b body ext} {
   set dtop [expr {$y + $dc + $w / 2.0}]
   set dbot [expr {$y + $dc - $w / 2.0}]
   set inner [expr {$nf * $p / 2.0}]
+  # narrow devices take their diffusion bars out to the sides, and their gate and body bars further
   if {$w < 4} {
     set reach [expr {$half + 3.6}]
   } else {
@@ -87,7 +89,6 @@ proc fet {name type w l nf x yref align gate a b body ext} {
       }
     }
   }
-  return [expr {$half}]
 }
 
 # devices left to right from x, spaced by their reach
@@ -111,6 +112,7 @@ proc row {x dir yref align gap specs} {
 proc wire {dx args} {
   global bar centre bus_y bus_x stubs half_width
   set first [lindex $args 0]
+  # al and ar just outside the first device's ring, gl and gr further out
   if {[string is alpha $dx]} {
     set dx [dict get {al -0.8 ar 0.8 gl -2.8 gr 2.8} $dx]
     set dx [expr {$dx < 0 ? $dx - $half_width($first) : $dx + $half_width($first)}]
@@ -144,18 +146,19 @@ set left [row -1.5 -1 $yp1 bottom 4 {
   {tail pfet 10 1 10 bias_p VDDA tail_mid VDDA 0}
   {cm_tail_p pfet 10 1 2 bias_p VDDA cm_tail_mid_p VDDA 3}
   {cm_tail_cascode_p pfet 10 0.5 2 bias_pc cm_tail_mid_p cm_tail_p VDDA 3}
-  {cm_sense_p pfet 10 1 2 OUTP cm_tail_p cmfb cm_tail_p 3}
-  {cm_reference_p pfet 10 1 2 VCM cm_tail_p cm_return cm_tail_p 3}
+  {cm_sense_p pfet 10 2 2 OUTP cm_tail_p cmfb cm_tail_p 3}
+  {cm_reference_p pfet 10 2 2 VCM cm_tail_p cm_return cm_tail_p 3}
   {off_bias_p pfet 1 0.5 1 EN VDDA bias_p VDDA 0}
   {pass_bias_p pfet 2 0.5 1 EN_B VBP bias_p VDDA 0}
+  {zero_source pfet 5 1 1 bias_p VDDA zero_gate VDDA 3}
 }]
 set right [row 1.5 1 $yp1 bottom 4 {
   {input_p_2 pfet 15 3 18 vgp tail first_p tail 0}
   {tail_cascode pfet 10 0.5 10 bias_pc tail_mid tail VDDA 0}
   {cm_tail_n pfet 10 1 2 bias_p VDDA cm_tail_mid_n VDDA 3}
   {cm_tail_cascode_n pfet 10 0.5 2 bias_pc cm_tail_mid_n cm_tail_n VDDA 3}
-  {cm_sense_n pfet 10 1 2 OUTN cm_tail_n cmfb cm_tail_n 3}
-  {cm_reference_n pfet 10 1 2 VCM cm_tail_n cm_return cm_tail_n 3}
+  {cm_sense_n pfet 10 2 2 OUTN cm_tail_n cmfb cm_tail_n 3}
+  {cm_reference_n pfet 10 2 2 VCM cm_tail_n cm_return cm_tail_n 3}
   {off_bias_pc pfet 1 0.5 1 EN VDDA bias_pc VDDA 0}
   {pass_bias_pc pfet 2 0.5 1 EN_B VBPC bias_pc VDDA 0}
 }]
@@ -174,20 +177,24 @@ set right [row 1.5 1 $yp2 bottom 4 {
 # nmos
 set left [row -1.5 -1 $yn1 top 3 {
   {load_fixed_p nfet 6 8 12 bias_n VSSA first_p VSSA 0}
-  {load_cmfb_p nfet 6 8 4 cmfb VSSA first_p VSSA 0}
+  {load_cmfb_p nfet 12 4 8 cmfb VSSA first_p VSSA 0}
+  {null_p nfet 16 2 4 zero_gate zero_p first_p VSSA 0}
 }]
 set right [row 1.5 1 $yn1 top 3 {
   {load_fixed_n nfet 6 8 12 bias_n VSSA first_n VSSA 0}
-  {load_cmfb_n nfet 6 8 4 cmfb VSSA first_n VSSA 0}
+  {load_cmfb_n nfet 12 4 8 cmfb VSSA first_n VSSA 0}
+  {null_n nfet 16 2 4 zero_gate zero_n first_n VSSA 0}
 }]
 set yn2 [expr {min($left, $right) - 3}]
 set left [row -1.5 -1 $yn2 top 3 {
   {driver_p nfet 12 2 32 first_p VSSA DRIVEP VSSA 0}
-  {cm_diode nfet 6 8 4 cmfb VSSA cmfb VSSA 0}
+  {cm_diode nfet 12 4 8 cmfb VSSA cmfb VSSA 0}
+  {zero_top nfet 8 2 1 zero_gate zero_mid zero_gate VSSA 3}
+  {zero_replica nfet 8 2 1 zero_mid VSSA zero_mid VSSA 3}
 }]
 set right [row 1.5 1 $yn2 top 3 {
   {driver_n nfet 12 2 32 first_n VSSA DRIVEN VSSA 0}
-  {cm_return nfet 6 8 4 cm_return VSSA cm_return VSSA 0}
+  {cm_return nfet 12 4 8 cm_return VSSA cm_return VSSA 0}
 }]
 
 set yn3 [expr {min($left, $right) - 3}]
@@ -223,7 +230,7 @@ proc wire_at {x args} {
   wire [expr {$x - $centre([lindex $args 0])}] {*}$args
 }
 
-# input quad, one stub for each column's tail
+# input quad, two tail stubs a column
 foreach {column far near sign} {-31.78 input_p_1 input_n_2 -1 31.78 input_n_1 input_p_2 1} {
   wire_at [expr {$column - 20}] $far a $far body $near a $near body
   wire_at [expr {$column + 20}] $far a $far body $near a $near body
@@ -344,11 +351,29 @@ wire_at 130 load_cmfb_n g
 wire_at 120 load_cmfb_n a load_cmfb_n body
 wire_at 114 load_cmfb_n b
 
+# nulling devices and their gate
+wire_at -153.2 null_p g
+wire_at -150.6 null_p body
+wire_at -148.3 null_p b
+wire_at -146 null_p a
+wire_at 145.5 null_n g
+wire_at 147.7 null_n b
+wire_at 150 null_n a
+wire_at 152.4 null_n body
+wire_at -177.2 zero_source g
+wire_at -175 zero_source a zero_source body
+wire_at -172.8 zero_source b
+wire_at -125 zero_top g zero_top b
+wire_at -122.6 zero_top a
+wire_at -118.4 zero_top body
+wire_at -137.5 zero_replica g zero_replica b
+wire_at -133 zero_replica a zero_replica body
+
 # integrating capacitors, 8 by 4 units in a checkerboard of P (top vgn, bottom OUTP) and N (top vgp, bottom OUTN),
 # in a ring of dummies shorted to VSSA, under the op-amp,
 # joined by metal5 row buses and by metal3 trunks on the right that rise to the band beside the nmos rows
 set x0 -116.0
-set y0 -210.0
+set y0 [expr {$bottom(cell_3) - 8 - 28 * 5 - 12.7}]
 set unit 25
 set rows {vgn 8.4 OUTP 3.2 vgp -2.0 OUTN -7.2}
 foreach {net dx} {OUTN 17 vgp 20 OUTP 23 vgn 26 VSSA 29} {set trunk($net) [expr {$x0 + 29 * 9 + $dx}]}
@@ -404,27 +429,15 @@ foreach net {OUTN vgp OUTP vgn VSSA} {
   lappend bus_x($net) $x
 }
 
-# miller compensation beside each half, the null resistor between the op-amp and a column of units
+# miller compensation, a column of units beside each half
 set miller_unit 23
 set miller_count 4
-set null_device sky130_fd_pr__res_high_po_1p41
-set null_length 3.97
 
 proc centre_on {name x y} {
   select cell $name
   lassign [box values] x1 y1 x2 y2
   move to [f [expr {$x - ($x2 - $x1) / 400.0}]]um [f [expr {$y - ($y2 - $y1) / 400.0}]]um
   select clear
-}
-# vias from metal1 up to metal4, or metal5
-proc stack {x y {top 4}} {
-  via via1 $x $y 0.8
-  via via2 $x $y 0.8
-  via via3 $x $y 0.8
-  if {$top == 5} {
-    paintr metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    via via4 $x $y 1.18
-  }
 }
 proc via45 {x y} {
   paintr metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
@@ -435,35 +448,28 @@ set a $miller_unit
 set pitch_unit [expr {$a + 1.6}]
 set middle [expr {$miller_count / 2}]
 foreach side {p n} sign {-1 1} {
-  set first $bus_y(first_$side)
+  set zero $bus_y(zero_$side)
   set drive $bus_y(DRIVE[string toupper $side])
-  set xr [expr {$sign * 178.0}]
-  set xc [expr {$sign * (178.0 + 6.0 + $a / 2.0 + 0.93 + 1.27)}]
-  # the bottom pad sits on the first-stage bus, the top pad takes the zero
-  set yr [expr {$first + $null_length / 2.0 + 0.9975}]
-  set ytop [expr {$yr + $null_length / 2.0 + 0.9975}]
-  set yc [expr {$ytop - ($middle - ($miller_count - 1) / 2.0) * $pitch_unit}]
-  area 0 0 0 0
-  magic::gencell sky130::$null_device null_$side l $null_length
-  centre_on null_$side $xr $yr
+  set xc [expr {$sign * 198.0}]
+  # a unit's middle on the zero bus
+  set yc [expr {$zero - ($middle - ($miller_count - 1) / 2.0) * $pitch_unit}]
   area 0 0 0 0
   magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 miller_$side w $a l $a ny $miller_count
   centre_on miller_$side $xc $yc
-  stack $xr $first
-  lappend bus_x(first_$side) $xr
   set strip [expr {$xc + $a / 2.0 + 0.41}]
   set plate [expr {$xc - $a / 2.0 - 0.535}]
   if {$side eq "p"} {
-    # the column's bottom plate strip faces the op-amp, the zero crosses it on metal5
+    # the bottom plate strip faces the op-amp, so the zero crosses the column on metal5
     lappend bus_x(DRIVEP) [expr {$strip + 0.1}]
-    stack $xr $ytop 5
-    paintr metal4 [expr {$plate - 2.4}] [expr {$ytop - 0.8}] [expr {$plate + 0.5}] [expr {$ytop + 0.8}]
-    via via4 [expr {$plate - 1.6}] $ytop 1.18
-    paintr metal5 [expr {$plate - 2.4}] [expr {$ytop - 0.8}] [expr {$xr + 0.8}] [expr {$ytop + 0.8}]
+    set xv [expr {$strip + 2.5}]
+    lappend bus_x(zero_p) $xv
+    via45 $xv $zero
+    paintr metal4 [expr {$plate - 2.4}] [expr {$zero - 0.8}] [expr {$plate + 0.5}] [expr {$zero + 0.8}]
+    via via4 [expr {$plate - 1.6}] $zero 1.18
+    paintr metal5 [expr {$plate - 2.4}] [expr {$zero - 0.8}] [expr {$xv + 0.8}] [expr {$zero + 0.8}]
   } else {
-    # the strip faces away, so the output crosses the column on metal5
-    stack $xr $ytop
-    paintr metal4 $xr [expr {$ytop - 0.4}] [expr {$plate + 0.5}] [expr {$ytop + 0.4}]
+    # the top plate faces the op-amp, so the output crosses the column on metal5
+    lappend bus_x(zero_n) [expr {$plate + 0.1}]
     set xv [expr {$plate - 2.5}]
     lappend bus_x(DRIVEN) $xv
     via45 $xv $drive
