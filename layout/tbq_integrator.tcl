@@ -3,9 +3,9 @@ drc off
 cellname rename (UNNAMED) tbq_integrator
 set errors 0
 
-proc f {x} {format %.3f [expr {round($x * 200) / 200.0}]}
-proc area {x1 y1 x2 y2} {box [f $x1]um [f $y1]um [f $x2]um [f $y2]um}
-proc paintr {layer x1 y1 x2 y2} {area $x1 $y1 $x2 $y2; paint $layer}
+proc on_grid {x} {format %.3f [expr {round($x * 200) / 200.0}]}
+proc area {x1 y1 x2 y2} {box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um}
+proc rect {layer x1 y1 x2 y2} {area $x1 $y1 $x2 $y2; paint $layer}
 proc via {kind x y s} {area [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}]; sky130::${kind}_draw}
 
 # band of metal4 buses between the pmos and nmos rows, one a net
@@ -56,14 +56,14 @@ proc fet {name type w l nf x yref align gate a b body ext} {
   set gy2 [expr {$dtop + $pad1 + 0.15}]
   set gx1 [expr {$reach > $half ? $x - $reach : $x - $inner + 0.145}]
   set gx2 [expr {$reach > $half ? $x + $reach : $x + $inner - 0.145}]
-  paintr metal1 $gx1 $gy1 $gx2 $gy2
+  rect metal1 $gx1 $gy1 $gx2 $gy2
   set bar($name,g) [list m1 $gx1 $gx2 [expr {($gy1 + $gy2) / 2}] $gate]
   # ring bottom side, already on metal1
   set by1 [expr {$dbot - 0.77}]
   set by2 [expr {$dbot - 0.54}]
   set bx1 [expr {$x - max($reach, $half - 0.025)}]
   set bx2 [expr {$x + max($reach, $half - 0.025)}]
-  paintr metal1 $bx1 $by1 $bx2 $by2
+  rect metal1 $bx1 $by1 $bx2 $by2
   set bar($name,body) [list m1 $bx1 $bx2 [expr {($by1 + $by2) / 2}] $body]
   if {$w < 4} {
     set yc [expr {$y + $dc}]
@@ -71,8 +71,8 @@ proc fet {name type w l nf x yref align gate a b body ext} {
     set xb [expr {$x + $p / 2.0}]
     via via1 $xa $yc 0.26
     via via1 $xb $yc 0.26
-    paintr metal2 [expr {$x - $half - 1.6}] [expr {$yc - 0.18}] [expr {$xa + 0.13}] [expr {$yc + 0.18}]
-    paintr metal2 [expr {$xb - 0.13}] [expr {$yc - 0.18}] [expr {$x + $half + 1.6}] [expr {$yc + 0.18}]
+    rect metal2 [expr {$x - $half - 1.6}] [expr {$yc - 0.18}] [expr {$xa + 0.13}] [expr {$yc + 0.18}]
+    rect metal2 [expr {$xb - 0.13}] [expr {$yc - 0.18}] [expr {$x + $half + 1.6}] [expr {$yc + 0.18}]
     set bar($name,a) [list m2 [expr {$x - $half - 1.6}] [expr {$xa + 0.13}] $yc $a]
     set bar($name,b) [list m2 [expr {$xb - 0.13}] [expr {$x + $half + 1.6}] $yc $b]
   } else {
@@ -80,7 +80,7 @@ proc fet {name type w l nf x yref align gate a b body ext} {
     set x2 [expr {$reach > $half ? $x + $reach : $x + $inner + 0.18}]
     foreach term {a b} y1 [list [expr {$dbot + 0.3}] [expr {$dtop - 1.3}]] {
       set y2 [expr {$y1 + 1.0}]
-      paintr metal2 $x1 $y1 $x2 $y2
+      rect metal2 $x1 $y1 $x2 $y2
       set bar($name,$term) [list m2 $x1 $x2 [expr {$y1 + 0.5}] [set $term]]
       for {set k [expr {$term eq "a" ? 0 : 1}]} {$k <= $nf} {incr k 2} {
         set xs [expr {$x + ($k - $nf / 2.0) * $p}]
@@ -109,7 +109,7 @@ proc row {x dir yref align gap specs} {
 }
 
 # metal3 from the listed bars at x to the net's bus, with vias where it meets them
-proc wire {dx args} {
+proc stub {dx args} {
   global bar centre bus_y bus_x stubs half_width
   set first [lindex $args 0]
   # al and ar just outside the first device's ring, gl and gr further out
@@ -131,7 +131,7 @@ proc wire {dx args} {
   lappend ys $bus_y($net)
   set y1 [tcl::mathfunc::min {*}$ys]
   set y2 [tcl::mathfunc::max {*}$ys]
-  paintr metal3 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}]
+  rect metal3 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}]
   via via3 $x $bus_y($net) 0.32
   lappend bus_x($net) $x
   lappend stubs [list $net $x $y1 $y2 $args]
@@ -225,149 +225,149 @@ row 1.5 1 $yn4 top 2 {
 }
 
 # a stub at an absolute x
-proc wire_at {x args} {
+proc stub_at {x args} {
   global centre
-  wire [expr {$x - $centre([lindex $args 0])}] {*}$args
+  stub [expr {$x - $centre([lindex $args 0])}] {*}$args
 }
 
 # input quad, two tail stubs a column
 foreach {column far near sign} {-31.78 input_p_1 input_n_2 -1 31.78 input_n_1 input_p_2 1} {
-  wire_at [expr {$column - 20}] $far a $far body $near a $near body
-  wire_at [expr {$column + 20}] $far a $far body $near a $near body
-  wire [expr {$sign * 10}] $far b
-  wire [expr {$sign * -8}] $far g
-  wire [expr {$sign * 5}] $near b
-  wire [expr {$sign * -3}] $near g
+  stub_at [expr {$column - 20}] $far a $far body $near a $near body
+  stub_at [expr {$column + 20}] $far a $far body $near a $near body
+  stub [expr {$sign * 10}] $far b
+  stub [expr {$sign * -8}] $far g
+  stub [expr {$sign * 5}] $near b
+  stub [expr {$sign * -3}] $near g
 }
 
 # second stage and tail, left
-wire_at -85 source_cascode_p g
-wire_at -83 source_cascode_p a
-wire_at -81 source_cascode_p b
-wire_at -79 source_cascode_p body tail a tail body
-wire_at -77 tail g
-wire_at -73 tail b
-wire_at -114.5 source_p g
-wire_at -112.5 source_p a source_p body
-wire_at -110.5 source_p a source_p body
-wire_at -98.5 source_p b
-wire_at -96.5 source_p a source_p body
+stub_at -85 source_cascode_p g
+stub_at -83 source_cascode_p a
+stub_at -81 source_cascode_p b
+stub_at -79 source_cascode_p body tail a tail body
+stub_at -77 tail g
+stub_at -73 tail b
+stub_at -114.5 source_p g
+stub_at -112.5 source_p a source_p body
+stub_at -110.5 source_p a source_p body
+stub_at -98.5 source_p b
+stub_at -96.5 source_p a source_p body
 # second stage and tail, right
-wire_at 81.2 source_cascode_n g
-wire_at 79.2 source_cascode_n a
-wire_at 77.2 source_cascode_n b
-wire_at 75.2 source_cascode_n body
-wire_at 74 tail_cascode g
-wire_at 72 tail_cascode body
-wire_at 70 tail_cascode a
-wire_at 68 tail_cascode b
-wire_at 115 source_n g
-wire_at 113 source_n a source_n body
-wire_at 104 source_n a source_n body
-wire_at 102 source_n b
+stub_at 81.2 source_cascode_n g
+stub_at 79.2 source_cascode_n a
+stub_at 77.2 source_cascode_n b
+stub_at 75.2 source_cascode_n body
+stub_at 74 tail_cascode g
+stub_at 72 tail_cascode body
+stub_at 70 tail_cascode a
+stub_at 68 tail_cascode b
+stub_at 115 source_n g
+stub_at 113 source_n a source_n body
+stub_at 104 source_n a source_n body
+stub_at 102 source_n b
 
 # cmfb pairs and their tails
-wire_at -93.5 cm_tail_p g
-wire_at -91.5 cm_tail_p a cm_tail_p body
-wire_at -89.5 cm_tail_p b
-wire_at -106.5 cm_tail_cascode_p g
-wire_at -104.5 cm_tail_cascode_p a
-wire_at -102.5 cm_tail_cascode_p b
-wire_at -100.5 cm_tail_cascode_p body
-wire_at -120.5 cm_sense_p g
-wire_at -118.5 cm_sense_p a cm_sense_p body
-wire_at -116.5 cm_sense_p b
-wire_at -134.5 cm_reference_p g
-wire_at -132.5 cm_reference_p a cm_reference_p body
-wire_at -130.5 cm_reference_p b
-wire_at 87.2 cm_tail_n g
-wire_at 85.2 cm_tail_n a cm_tail_n body
-wire_at 83.2 cm_tail_n b
-wire_at 100 cm_tail_cascode_n g
-wire_at 98 cm_tail_cascode_n a
-wire_at 96 cm_tail_cascode_n b
-wire_at 94 cm_tail_cascode_n body
-wire_at 111 cm_sense_n g
-wire_at 109 cm_sense_n a cm_sense_n body
-wire_at 107 cm_sense_n b
-wire_at 127 cm_reference_n g
-wire_at 125 cm_reference_n a cm_reference_n body
-wire_at 123 cm_reference_n b
+stub_at -93.5 cm_tail_p g
+stub_at -91.5 cm_tail_p a cm_tail_p body
+stub_at -89.5 cm_tail_p b
+stub_at -106.5 cm_tail_cascode_p g
+stub_at -104.5 cm_tail_cascode_p a
+stub_at -102.5 cm_tail_cascode_p b
+stub_at -100.5 cm_tail_cascode_p body
+stub_at -120.5 cm_sense_p g
+stub_at -118.5 cm_sense_p a cm_sense_p body
+stub_at -116.5 cm_sense_p b
+stub_at -134.5 cm_reference_p g
+stub_at -132.5 cm_reference_p a cm_reference_p body
+stub_at -130.5 cm_reference_p b
+stub_at 87.2 cm_tail_n g
+stub_at 85.2 cm_tail_n a cm_tail_n body
+stub_at 83.2 cm_tail_n b
+stub_at 100 cm_tail_cascode_n g
+stub_at 98 cm_tail_cascode_n a
+stub_at 96 cm_tail_cascode_n b
+stub_at 94 cm_tail_cascode_n body
+stub_at 111 cm_sense_n g
+stub_at 109 cm_sense_n a cm_sense_n body
+stub_at 107 cm_sense_n b
+stub_at 127 cm_reference_n g
+stub_at 125 cm_reference_n a cm_reference_n body
+stub_at 123 cm_reference_n b
 
-# bias switches
+# switches and capacitor shorts
 foreach dev {off_bias_p off_bias_pc off_first_p off_first_n off_cmfb off_bias_n clamp_p clamp_n} {
-  wire al $dev a $dev body
-  wire ar $dev b
-  wire gl $dev g
+  stub al $dev a $dev body
+  stub ar $dev b
+  stub gl $dev g
 }
 foreach dev {pass_bias_p pass_bias_pc pass_bias_p_n pass_bias_pc_n short_p short_n pass_bias_n} {
-  wire al $dev a
-  wire ar $dev b
-  wire gl $dev g
-  wire gr $dev body
+  stub al $dev a
+  stub ar $dev b
+  stub gl $dev g
+  stub gr $dev body
 }
 
 # czarnul quad
-wire_at -15.5 cell_1 g
-wire_at -13 cell_1 a
-wire_at -10.5 cell_1 body cell_3 body
-wire_at -8 cell_1 b cell_3 b
-wire_at -5.5 cell_3 a
-wire_at -3 cell_3 g
-wire_at 3 cell_2 g
-wire_at 5.5 cell_2 a
-wire_at 8 cell_2 b cell_4 b
-wire_at 10.5 cell_2 body cell_4 body
-wire_at 13 cell_4 a
-wire_at 15.5 cell_4 g
+stub_at -15.5 cell_1 g
+stub_at -13 cell_1 a
+stub_at -10.5 cell_1 body cell_3 body
+stub_at -8 cell_1 b cell_3 b
+stub_at -5.5 cell_3 a
+stub_at -3 cell_3 g
+stub_at 3 cell_2 g
+stub_at 5.5 cell_2 a
+stub_at 8 cell_2 b cell_4 b
+stub_at 10.5 cell_2 body cell_4 body
+stub_at 13 cell_4 a
+stub_at 15.5 cell_4 g
 
 # second stage drivers and first stage loads
-wire_at -19.5 driver_p b
-wire_at -64.5 driver_p b
-wire_at -29.5 driver_p a driver_p body
-wire_at -42 driver_p g
-wire_at -95 cm_diode g cm_diode b
-wire_at -100 cm_diode a cm_diode body
-wire_at -82 load_fixed_p g
-wire_at -69.1 load_fixed_p a load_fixed_p body
-wire_at -35.1 load_fixed_p a load_fixed_p body
-wire_at -57.8 load_fixed_p b
-wire_at -46.5 load_fixed_p b
-wire_at -127 load_cmfb_p g
-wire_at -120 load_cmfb_p a load_cmfb_p body
-wire_at -112 load_cmfb_p b
-wire_at 17.7 driver_n b
-wire_at 73.5 driver_n b
-wire_at 28.5 driver_n a driver_n body
-wire_at 51.1 driver_n g
-wire_at 95 cm_return g cm_return b
-wire_at 100 cm_return a cm_return body
-wire_at 85 load_fixed_n g
-wire_at 69.1 load_fixed_n a load_fixed_n body
-wire_at 23.8 load_fixed_n a load_fixed_n body
-wire_at 57.8 load_fixed_n b
-wire_at 46.5 load_fixed_n b
-wire_at 130 load_cmfb_n g
-wire_at 120 load_cmfb_n a load_cmfb_n body
-wire_at 114 load_cmfb_n b
+stub_at -19.5 driver_p b
+stub_at -64.5 driver_p b
+stub_at -29.5 driver_p a driver_p body
+stub_at -42 driver_p g
+stub_at -95 cm_diode g cm_diode b
+stub_at -100 cm_diode a cm_diode body
+stub_at -82 load_fixed_p g
+stub_at -69.1 load_fixed_p a load_fixed_p body
+stub_at -35.1 load_fixed_p a load_fixed_p body
+stub_at -57.8 load_fixed_p b
+stub_at -46.5 load_fixed_p b
+stub_at -127 load_cmfb_p g
+stub_at -120 load_cmfb_p a load_cmfb_p body
+stub_at -112 load_cmfb_p b
+stub_at 17.7 driver_n b
+stub_at 73.5 driver_n b
+stub_at 28.5 driver_n a driver_n body
+stub_at 51.1 driver_n g
+stub_at 95 cm_return g cm_return b
+stub_at 100 cm_return a cm_return body
+stub_at 85 load_fixed_n g
+stub_at 69.1 load_fixed_n a load_fixed_n body
+stub_at 23.8 load_fixed_n a load_fixed_n body
+stub_at 57.8 load_fixed_n b
+stub_at 46.5 load_fixed_n b
+stub_at 130 load_cmfb_n g
+stub_at 120 load_cmfb_n a load_cmfb_n body
+stub_at 114 load_cmfb_n b
 
 # nulling devices and their gate
-wire_at -153.2 null_p g
-wire_at -150.6 null_p body
-wire_at -148.3 null_p b
-wire_at -146 null_p a
-wire_at 145.5 null_n g
-wire_at 147.7 null_n b
-wire_at 150 null_n a
-wire_at 152.4 null_n body
-wire_at -177.2 zero_source g
-wire_at -175 zero_source a zero_source body
-wire_at -172.8 zero_source b
-wire_at -125 zero_top g zero_top b
-wire_at -122.6 zero_top a
-wire_at -118.4 zero_top body
-wire_at -137.5 zero_replica g zero_replica b
-wire_at -133 zero_replica a zero_replica body
+stub_at -153.2 null_p g
+stub_at -150.6 null_p body
+stub_at -148.3 null_p b
+stub_at -146 null_p a
+stub_at 145.5 null_n g
+stub_at 147.7 null_n b
+stub_at 150 null_n a
+stub_at 152.4 null_n body
+stub_at -177.2 zero_source g
+stub_at -175 zero_source a zero_source body
+stub_at -172.8 zero_source b
+stub_at -125 zero_top g zero_top b
+stub_at -122.6 zero_top a
+stub_at -118.4 zero_top body
+stub_at -137.5 zero_replica g zero_replica b
+stub_at -133 zero_replica a zero_replica body
 
 # integrating capacitors, 8 by 4 units in a checkerboard of P (top vgn, bottom OUTP) and N (top vgp, bottom OUTN),
 # in a ring of dummies shorted to VSSA, under the op-amp,
@@ -384,12 +384,12 @@ for {set c 0} {$c < 10} {incr c} {
     area [expr {$ux - 13.43}] [expr {$uy - 12.7}] [expr {$ux - 13.43}] [expr {$uy - 12.7}]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cap_${c}_${r} w $unit l $unit
     if {$c == 0 || $c == 9 || $r == 0 || $r == 5} {
-      paintr metal4 [expr {$ux + 11.4}] [expr {$uy - 1}] [expr {$ux + 13.41}] [expr {$uy + 1}]
+      rect metal4 [expr {$ux + 11.4}] [expr {$uy - 1}] [expr {$ux + 13.41}] [expr {$uy + 1}]
       if {($r == 0 || $r == 5) && $c < 9} {
-        paintr metal4 [expr {$ux + 13}] [expr {$uy - 1}] [expr {$ux + 16.1}] [expr {$uy + 1}]
+        rect metal4 [expr {$ux + 13}] [expr {$uy - 1}] [expr {$ux + 16.1}] [expr {$uy + 1}]
       }
       if {($c == 0 || $c == 9) && $r < 5} {
-        paintr metal4 [expr {$ux - 1}] [expr {$uy + 12}] [expr {$ux + 1}] [expr {$uy + 16}]
+        rect metal4 [expr {$ux - 1}] [expr {$uy + 12}] [expr {$ux + 1}] [expr {$uy + 16}]
       }
       continue
     }
@@ -397,8 +397,8 @@ for {set c 0} {$c < 10} {incr c} {
     set ty [expr {$uy + [dict get $rows $upper]}]
     set by [expr {$uy + [dict get $rows $plate]}]
     # vias beside the plates, since via4 may not sit on the cell's contacts
-    paintr metal4 [expr {$ux - 14.75}] [expr {$ty - 0.8}] [expr {$ux - 13}] [expr {$ty + 0.8}]
-    paintr metal4 [expr {$ux + 12.93}] [expr {$by - 0.8}] [expr {$ux + 14.75}] [expr {$by + 0.8}]
+    rect metal4 [expr {$ux - 14.75}] [expr {$ty - 0.8}] [expr {$ux - 13}] [expr {$ty + 0.8}]
+    rect metal4 [expr {$ux + 12.93}] [expr {$by - 0.8}] [expr {$ux + 14.75}] [expr {$by + 0.8}]
     via via4 [expr {$ux - 14}] $ty 1.18
     via via4 [expr {$ux + 14}] $by 1.18
   }
@@ -408,15 +408,15 @@ for {set r 1} {$r < 5} {incr r} {
   set uy [expr {$y0 + 28 * $r}]
   foreach {net dy} $rows {
     set y [expr {$uy + $dy}]
-    paintr metal5 $xstart [expr {$y - 1}] [expr {$trunk(vgn) + 1}] [expr {$y + 1}]
-    paintr metal4 [expr {$trunk($net) - 0.8}] [expr {$y - 0.8}] [expr {$trunk($net) + 0.8}] [expr {$y + 0.8}]
+    rect metal5 $xstart [expr {$y - 1}] [expr {$trunk(vgn) + 1}] [expr {$y + 1}]
+    rect metal4 [expr {$trunk($net) - 0.8}] [expr {$y - 0.8}] [expr {$trunk($net) + 0.8}] [expr {$y + 0.8}]
     via via4 $trunk($net) $y 1.18
     via via3 $trunk($net) $y 0.6
     lappend trunk_y($net) $y
   }
 }
 set uy $y0
-paintr metal4 [expr {$x0 + 29 * 9 + 11.4}] [expr {$uy - 1}] [expr {$trunk(VSSA) + 0.8}] [expr {$uy + 1}]
+rect metal4 [expr {$x0 + 29 * 9 + 11.4}] [expr {$uy - 1}] [expr {$trunk(VSSA) + 0.8}] [expr {$uy + 1}]
 via via3 $trunk(VSSA) $uy 0.6
 lappend trunk_y(VSSA) $uy
 foreach net {OUTN vgp OUTP vgn VSSA} {
@@ -424,7 +424,7 @@ foreach net {OUTN vgp OUTP vgn VSSA} {
   lappend trunk_y($net) $bus_y($net)
   set y1 [expr {[tcl::mathfunc::min {*}$trunk_y($net)] - 0.8}]
   set y2 [expr {[tcl::mathfunc::max {*}$trunk_y($net)] + 0.8}]
-  paintr metal3 [expr {$x - 0.6}] $y1 [expr {$x + 0.6}] $y2
+  rect metal3 [expr {$x - 0.6}] $y1 [expr {$x + 0.6}] $y2
   via via3 $x $bus_y($net) 0.6
   lappend bus_x($net) $x
 }
@@ -436,16 +436,15 @@ set miller_count 4
 proc centre_on {name x y} {
   select cell $name
   lassign [box values] x1 y1 x2 y2
-  move to [f [expr {$x - ($x2 - $x1) / 400.0}]]um [f [expr {$y - ($y2 - $y1) / 400.0}]]um
+  move to [on_grid [expr {$x - ($x2 - $x1) / 400.0}]]um [on_grid [expr {$y - ($y2 - $y1) / 400.0}]]um
   select clear
 }
-proc via45 {x y} {
-  paintr metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+proc metal5_via {x y} {
+  rect metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
   via via4 $x $y 1.18
 }
 
-set a $miller_unit
-set pitch_unit [expr {$a + 1.6}]
+set pitch_unit [expr {$miller_unit + 1.6}]
 set middle [expr {$miller_count / 2}]
 foreach side {p n} sign {-1 1} {
   set zero $bus_y(zero_$side)
@@ -454,28 +453,28 @@ foreach side {p n} sign {-1 1} {
   # a unit's middle on the zero bus
   set yc [expr {$zero - ($middle - ($miller_count - 1) / 2.0) * $pitch_unit}]
   area 0 0 0 0
-  magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 miller_$side w $a l $a ny $miller_count
+  magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 miller_$side w $miller_unit l $miller_unit ny $miller_count
   centre_on miller_$side $xc $yc
-  set strip [expr {$xc + $a / 2.0 + 0.41}]
-  set plate [expr {$xc - $a / 2.0 - 0.535}]
+  set strip [expr {$xc + $miller_unit / 2.0 + 0.41}]
+  set plate [expr {$xc - $miller_unit / 2.0 - 0.535}]
   if {$side eq "p"} {
     # the bottom plate strip faces the op-amp, so the zero crosses the column on metal5
     lappend bus_x(DRIVEP) [expr {$strip + 0.1}]
     set xv [expr {$strip + 2.5}]
     lappend bus_x(zero_p) $xv
-    via45 $xv $zero
-    paintr metal4 [expr {$plate - 2.4}] [expr {$zero - 0.8}] [expr {$plate + 0.5}] [expr {$zero + 0.8}]
+    metal5_via $xv $zero
+    rect metal4 [expr {$plate - 2.4}] [expr {$zero - 0.8}] [expr {$plate + 0.5}] [expr {$zero + 0.8}]
     via via4 [expr {$plate - 1.6}] $zero 1.18
-    paintr metal5 [expr {$plate - 2.4}] [expr {$zero - 0.8}] [expr {$xv + 0.8}] [expr {$zero + 0.8}]
+    rect metal5 [expr {$plate - 2.4}] [expr {$zero - 0.8}] [expr {$xv + 0.8}] [expr {$zero + 0.8}]
   } else {
     # the top plate faces the op-amp, so the output crosses the column on metal5
     lappend bus_x(zero_n) [expr {$plate + 0.1}]
     set xv [expr {$plate - 2.5}]
     lappend bus_x(DRIVEN) $xv
-    via45 $xv $drive
-    paintr metal4 [expr {$strip - 0.1}] [expr {$drive - 0.8}] [expr {$strip + 2.5}] [expr {$drive + 0.8}]
+    metal5_via $xv $drive
+    rect metal4 [expr {$strip - 0.1}] [expr {$drive - 0.8}] [expr {$strip + 2.5}] [expr {$drive + 0.8}]
     via via4 [expr {$strip + 1.7}] $drive 1.18
-    paintr metal5 [expr {$xv - 0.8}] [expr {$drive - 0.8}] [expr {$strip + 2.5}] [expr {$drive + 0.8}]
+    rect metal5 [expr {$xv - 0.8}] [expr {$drive - 0.8}] [expr {$strip + 2.5}] [expr {$drive + 0.8}]
   }
 }
 
@@ -495,7 +494,7 @@ foreach s1 $stubs {
 foreach net $buses {
   set x1 [expr {[tcl::mathfunc::min {*}$bus_x($net)] - 0.5}]
   set x2 [expr {[tcl::mathfunc::max {*}$bus_x($net)] + 0.5}]
-  paintr metal4 $x1 [expr {$bus_y($net) - 0.4}] $x2 [expr {$bus_y($net) + 0.4}]
+  rect metal4 $x1 [expr {$bus_y($net) - 0.4}] $x2 [expr {$bus_y($net) + 0.4}]
   area $x1 [expr {$bus_y($net) - 0.4}] [expr {$x1 + 0.8}] [expr {$bus_y($net) + 0.4}]
   label $net c metal4
   set index [lsearch $ports $net]
