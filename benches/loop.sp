@@ -1,5 +1,5 @@
 tonebiquad band-pass integrator loop, drawn cell in place, Tian probe pair in its output joint
-* vtune 2.9 V, the top of the tuning range, gives the lowest cell resistance and so the heaviest load
+* vtune 2.9 V, the heaviest load that the tuning range allows, since it gives the cells their least resistance
 .param vtune=2.9 vb=2.15
 .include common/cells.spice
 .include common/filter.spice
