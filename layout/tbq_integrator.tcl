@@ -484,7 +484,7 @@ foreach s1 $stubs {
     lassign $s1 n1 x1 a1 b1 d1
     lassign $s2 n2 x2 a2 b2 d2
     if {$n1 ne $n2 && $x1 < $x2 + 1.2 && $x2 < $x1 + 1.2 && $a1 < $b2 + 1.0 && $a2 < $b1 + 1.0} {
-      puts "CONFLICT $n1 at $x1 ($d1) meets $n2 at $x2 ($d2)"
+      puts stderr "stub of $n1 at $x1 ($d1) meets $n2 at $x2 ($d2)"
       incr errors
     }
   }
