@@ -18,13 +18,15 @@ iprobe_bpn 0 drive_bpn dc 0 ac 0
 
 .control
 set num_threads=1
+* a failed operating point stops the run, where ngspice would take a 10 us transient for one
+optran 1 1 1 0 10u 0
 op
-* stop on a transient fallback, which leaves the outputs away from the common mode
+* and a wrong one, which leaves the outputs away from the common mode
 let common = (v(bpp) + v(bpn))/2 - v(xdut.vcm)
 let differential = v(bpp) - v(bpn)
 echo operating point: band-pass outputs $&common V from vcm in common mode and $&differential V apart
 if abs(common) > 0.03 | abs(differential) > 0.03
-  echo error: the band-pass outputs are off their operating point, as a transient fallback leaves them
+  echo error: the band-pass outputs are away from their working point
   quit 1
 end
 destroy all
