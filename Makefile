@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_passives_low,ff_hot_passives_high
 
-.PHONY: all build spice benches nodeset typical test unit signoff margins crossings clean
+.PHONY: all build spice benches nodeset typical test unit signoff layout picture margins crossings clean
 
 all: typical
 
@@ -23,29 +23,42 @@ benches: benches/stab.sp
 benches/stab.sp: benches/make_stab.py
 	$(PYTHON) $< $@
 
-nodeset:
+layout: build/layout/tbq_integrator.gds
+
+build/layout/tbq_integrator.gds: layout/tbq_integrator.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tbq_integrator.tcl build/layout > build/layout/magic.log
+	test -s build/layout/tbq_integrator.gds
+
+# the committed picture of the drawn integrator, rendered by klayout's python module
+picture: doc/tbq_integrator.png
+
+doc/tbq_integrator.png: build/layout/tbq_integrator.gds
+	$${PYTHON_EXE:-python3} -c "import klayout.lay as lay; view = lay.LayoutView(); view.load_layout('$<'); view.load_layer_props('$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp'); view.max_hier(); view.zoom_fit(); view.save_image('$@', 1400, 900)"
+
+nodeset: layout
 	$(PYTHON) benches/make_nodeset.py
 
-typical: build
-	$(SIGNOFF) sim signoff/tonebiquad.toml tune --corner tt
-	$(SIGNOFF) sim signoff/tonebiquad.toml func --corner tt
+typical: build layout
+	$(SIGNOFF) sim signoff/tonebiquad.toml tune --corner tt --samples 0
+	$(SIGNOFF) sim signoff/tonebiquad.toml func --corner tt --samples 0
 
 test: unit signoff
 
-unit: build
+unit: build layout
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: build
+signoff: build layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 clean:
 	rm -rf build
 
-margins: build
+margins: build layout
 	$(SIGNOFF) sim benches/design.toml margins --corner tt,ss_cold,ss_hot,ff_hot --schematic --samples 0 --out build/signoff/margins
 	$(PYTHON) benches/collect.py build/signoff/margins margins least_saturation_summer_mv least_saturation_band_mv least_saturation_low_mv triode_raised_mv vcm_raised_v
 
 # a failed crossing is printed in the table and still fails the target
-crossings: build
+crossings: build layout
 	$(SIGNOFF) sim benches/design.toml tune stab offset supply thd --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings; \
 	status=$$?; cat build/signoff/crossings/spec/table.md; exit $$status

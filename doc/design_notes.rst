@@ -178,6 +178,64 @@ cells, which loads every output four times as hard. Lowering R (a lower VB or a 
 tuning overdrive) is bounded by the triode margin at ss_cold and by VTUNE at ss_hot. The
 row stays pending.
 
+Common-mode reference
+---------------------
+
+VCM is 7 of 25 equal res_high_po units (W 0.35 um, L 80 um, about 80 kohm each) of the
+gated cell bias VB_I, so it follows neither the reference current nor the poly sheet. The
+divider draws about 1 uA from VB through the bench's 10 kohm, so VB_I sits 12 mV under the
+pin, which the tune bench's triode margin includes. The first circuit's VCM, a degenerated
+PMOS source into 88 squares of res_high_po, moved with both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCM, first circuit
+     - VCM, divider
+   * - tt
+     - 0.590 V
+     - 0.5986 V
+   * - ss_cold
+     - 0.584 V
+     - 0.5989 V
+   * - ss_hot
+     - 0.681 V
+     - 0.5990 V
+   * - ff_hot
+     - 0.580 V
+     - 0.5982 V
+
+The divider's column comes from ``signoff sim signoff/tonebiquad.toml offset --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0``, the first circuit's from the design review (Design
+review of the architecture, section Review of the first circuit, row C3). Over the 30
+offset samples at tt, sigma(VCM) is 0.70 mV, against 19.5 mV before.
+
+The outputs' common mode then still spread more than VCM, because each op-amp's CMFB must
+absorb any mismatch between its PMOS tail current and its fixed NMOS loads, and the
+differential-difference pair turns that current into a common-mode error. The bias cell's
+single PMOS diode (W 10 um, L 1 um, sigma(VT) 3.8 mV) moved every tail at once, which
+showed as a correlation of 0.7 to 0.8 between the three outputs' common modes. Four diode
+units narrowed the spread. Both rows come from ``signoff sim signoff/tonebiquad.toml offset
+--corner tt --samples 30``. With one unit, sample 13 stopped on the offset bench's guard
+(an output 55 mV from VCM) and the row holds the other 29.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sigma of output common mode less VCM at tt
+     - HP
+     - BP
+     - LP
+   * - one PMOS diode unit in the bias cell
+     - 17.6 mV
+     - 11.3 mV
+     - 10.8 mV
+   * - four units
+     - 12.8 mV
+     - 8.8 mV
+     - 7.8 mV
+
 Operating points
 ----------------
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification before design work began, and the
 findings below were fixed in the architecture. A second reading of the plan added the
-cases S1 and S2. Each row names the failing case, how badly it hurts, what was done, and
+cases S1 and S2, a review of the first whole circuit added C1 to C8, and a review of the
+plan for corners and layout added P1 to P3. Each row names the failing case, how badly it hurts, what was done, and
 the bench or test that covers it now. Rows whose cover comes with a later part of the work
 stand on the pending list in ``signoff/pending``.
 
@@ -112,3 +113,81 @@ stand on the pending list in ``signoff/pending``.
        tbq_integrator and tbq_summer bring the output stage out on DRIVEP and DRIVEN.
        The parent joins them, and the stab bench puts its Tian probe pair in that joint.
      - stab bench rows pm_dm and pm_cm
+   * - C1
+     - The summer's PMOS input pair sets 91 % of the low-pass offset variance, and 1 mV
+       at a summer input moves LP by 11.5 mV.
+     - blocks offset
+     - FIXC1
+     - offset bench, 30 mismatch samples, row offset
+   * - C2
+     - The nodesets named 1496 nets that the netlist no longer had, and under mismatch
+       some operating points fell back to ngspice's 10 us transient, so a sample at
+       ff_hot read -40.8 mV where its settled state gives a few mV.
+     - false figures under mismatch
+     - ``make nodeset`` solves the nodesets from the netlist that the sign-off
+       simulates, extracted cells included, and every bench disables the transient
+       fallback, so a failed operating point stops the bench. On the first circuit the
+       three ff_hot samples that fell back now stop, and on the present circuit they
+       converge.
+     - ``tests/test_nodeset.py``; the ff_hot samples in the design notes
+   * - C3
+     - VCM moved with the reference current and the poly sheet, 0.580 to 0.681 V over the
+       corners, with 19.5 mV of sigma under mismatch.
+     - erodes triode, voids offset at corners
+     - VCM is 7/25 of the gated cell bias VB_I from a res_high_po divider: 0.5982 to
+       0.5990 V over the corners, 0.70 mV sigma. The bias cell's PMOS diode was enlarged
+       so that the outputs' common mode spreads less under mismatch.
+     - offset bench figures vcm_v and common_hp_v, common_bp_v, common_lp_v for every
+       sample; the margins bench's triode margin with VCM at +3 sigma
+   * - C4
+     - The CMFB sense pair left saturation at full swing at ff_hot, by as much as
+       -165 mV.
+     - erodes pm_cm, common mode, THD
+     - FIXC4
+     - ``make margins``, the least saturation margin of every op-amp device at full swing
+   * - C5
+     - The wake-up measurement passed six outputs stuck at 0 V or one latched at VDDA,
+       and the active current passed a filter whose op-amps never start.
+     - a row passes on a broken circuit
+     - The wake-up and supply benches fail unless RUN is high, VCM lies in 0.52 to
+       0.68 V and every output's common mode lies within 50 mV of VCM, over the final
+       window and over the averaging window.
+     - ``tests/test_measure.py``, the stuck, latched, RUN-low and bias-off cases
+   * - C6
+     - The open-loop gain was read above the dominant pole and not at DC.
+     - erodes q
+     - The stab bench prints each op-amp's in-place DC gain, its differential output over
+       its own input pins at 1 Hz. The design notes give the Q that it costs.
+     - stab bench figures a0_dc_summer_db, a0_dc_band_db, a0_dc_low_db
+   * - C7
+     - Extraction and the passives' spread could take the lowest UGB under 35 MHz.
+     - erodes ugb after extraction
+     - FIXC7
+     - stab bench at the locked corners and at the passives-against-transistors crossings;
+       loop row of the drawn integrator
+   * - C8
+     - Resistor widths and capacitor sizes that the kit's generators do not draw, and an
+       unused VBNC branch.
+     - blocks layout
+     - Every res_high_po is 0.35, 0.69 or 1.41 um wide and every MIM unit at most 30 um
+       a side. VBNC and its branch are removed.
+     - layout DRC and LVS of the drawn integrator
+   * - P1
+     - With the integrator drawn, command benches would go on simulating its schematic.
+     - false figures after extraction
+     - tbq_integrator is a cell of the models configuration with its layout and
+       ``parasitics = "c"``, listed in every command bench, and ``benches/sequence.py``
+       stops when a drawn cell is missing from the bench's netlist.
+     - ``tests/test_sequence.py``; the func, wakeup and supply benches
+   * - P2
+     - The extracted netlist is flat, so inner probes and nodesets lose their nets.
+     - voids rows after extraction
+     - The virtual grounds and every probed net are labelled on metal, inner-device
+       margins come from ``signoff sim --schematic``, and the nodesets are solved from the
+       extracted netlist. The layout fault is a connectivity slip aimed at LVS.
+     - ``tests/test_nodeset.py``; ``make margins``; the layout fault
+   * - P3
+     - The active-current row passed a filter whose RUN never rose.
+     - a row passes on a broken circuit
+     - See C5. The supply bench checks the working point over its averaging window.
+     - ``tests/test_measure.py``; supply bench row i_active

@@ -20,7 +20,7 @@ def cell(values, notes):
 
 
 def main(path, limits_path):
-    values, notes, order = defaultdict(list), defaultdict(list), []
+    values, notes, order, netlists = defaultdict(list), defaultdict(list), [], defaultdict(set)
     with open(path) as stream:
         for record in csv.DictReader(stream):
             corner, _, rest = record["where"].replace(",", "").partition(" ")
@@ -28,6 +28,7 @@ def main(path, limits_path):
             if record["row"] not in order:
                 order.append(record["row"])
             values[key].append(float(record["value"]))
+            netlists[record["row"]].add(record["netlist"])
             notes[key].append(rest)
     with open(limits_path, "rb") as stream:
         specs = {spec["name"]: spec for spec in tomllib.load(stream)["spec"]}
@@ -38,7 +39,7 @@ def main(path, limits_path):
         bounds = ([f">= {spec['min']:g}"] if "min" in spec else []) + ([f"<= {spec['max']:g}"] if "max" in spec else [])
         limit = " and ".join(bounds) + (f" {spec['unit']}" if spec.get("unit") else "")
         cells = [cell(values[(name, corner)], notes[(name, corner)]) if (name, corner) in values else "" for corner in CORNERS]
-        print(f"| {name} | {limit} | " + " | ".join(cells) + " | schematic |")
+        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {', '.join(sorted(netlists[name]))} |")
 
 
 if __name__ == "__main__":
