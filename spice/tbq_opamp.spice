@@ -10,11 +10,12 @@ xinput_p first_p INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=540 l=3 nf=36 ad=1
 xinput_n first_n INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=540 l=3 nf=36 ad=156.6 as=165.3 pd=560.88 ps=592.04
 
 * first stage loads
-* l 8 keeps them in strong inversion for offset, three quarters fixed and one quarter from the cmfb
+* fixed share at the vbn unit density, 60 uA, l 8 keeps it in strong inversion for offset
 xload_fixed_p first_p bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=72 l=8 nf=12 ad=20.88 as=24.36 pd=78.96 ps=92.12
-xload_cmfb_p first_p cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 nf=4 ad=6.96 as=10.44 pd=26.32 ps=39.48
+* cmfb share of 40 uA at low density, w 96 l 4 (384 um2 for matching), so the cmfb gate sits at 0.89 to 1.04 V
+xload_cmfb_p first_p cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=96 l=4 nf=8 ad=27.84 as=34.8 pd=100.64 ps=125.8
 xload_fixed_n first_n bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=72 l=8 nf=12 ad=20.88 as=24.36 pd=78.96 ps=92.12
-xload_cmfb_n first_n cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 nf=4 ad=6.96 as=10.44 pd=26.32 ps=39.48
+xload_cmfb_n first_n cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=96 l=4 nf=8 ad=27.84 as=34.8 pd=100.64 ps=125.8
 
 * second stage
 * sources at 2 uA/um, 480 uA a side, put the second pole above the crossover into about 6.5 pF
@@ -26,24 +27,38 @@ xsource_n source_mid_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 n
 xsource_cascode_n OUTN bias_pc source_mid_n VDDA sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=69.6 as=75.4 pd=253.92 ps=275.08
 
 * miller compensation
-* 46 um square mim, about 4.2 pF, the res_high_po moves its zero over the second pole
-xnull_p first_p zero_p VSSA sky130_fd_pr__res_high_po w=1 l=2.5
-xmiller_p zero_p OUTP sky130_fd_pr__cap_mim_m3_1 w=46 l=46
-xnull_n first_n zero_n VSSA sky130_fd_pr__res_high_po w=1 l=2.5
-xmiller_n zero_n OUTN sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+* four 23 um squares of mim a side, 4.29 pF, repeated since the generator draws 30 um at most
+xmiller_p_1 zero_p OUTP sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xmiller_p_2 zero_p OUTP sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xmiller_p_3 zero_p OUTP sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xmiller_p_4 zero_p OUTP sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xmiller_n_1 zero_n OUTN sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xmiller_n_2 zero_n OUTN sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xmiller_n_3 zero_n OUTN sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xmiller_n_4 zero_n OUTN sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* nulling resistors in triode, 1.2 kohm at tt, track 1/gm of the drivers rather than the poly sheet
+xnull_p first_p zero_gate zero_p VSSA sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 nf=4 ad=18.56 as=27.84 pd=66.32 ps=99.48
+xnull_n first_n zero_gate zero_n VSSA sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 nf=4 ad=18.56 as=27.84 pd=66.32 ps=99.48
+* zero gate, 10 uA at the vbp unit density
+xzero_source zero_gate bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.9 as=2.9 pd=11.16 ps=11.16
+* w 8 l 2 sets the nulling devices' overdrive, with their body effect since both sources sit at the drivers' vgs
+xzero_top zero_gate zero_gate zero_mid VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
+* the drivers' density, 1.25 uA/um at l 2, so zero_mid copies their vgs
+xzero_replica zero_mid zero_mid VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
 
 * common mode feedback
-* pmos pairs at 40 uA, so the sensed range reaches the 0 V clamp level
+* pmos pairs at 40 uA, l 2 keeps each pair linear over vcm +- 0.3 V
 xcm_tail_p cm_tail_mid_p bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_tail_cascode_p cm_tail_p bias_pc cm_tail_mid_p VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-xcm_sense_p cmfb SENSEP cm_tail_p cm_tail_p sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-xcm_reference_p cm_return VCM cm_tail_p cm_tail_p sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
+xcm_sense_p cmfb SENSEP cm_tail_p cm_tail_p sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
+xcm_reference_p cm_return VCM cm_tail_p cm_tail_p sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_tail_n cm_tail_mid_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_tail_cascode_n cm_tail_n bias_pc cm_tail_mid_n VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-xcm_sense_n cmfb SENSEN cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-xcm_reference_n cm_return VCM cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-xcm_diode cmfb cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 nf=4 ad=6.96 as=10.44 pd=26.32 ps=39.48
-xcm_return cm_return cm_return VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 nf=4 ad=6.96 as=10.44 pd=26.32 ps=39.48
+xcm_sense_n cmfb SENSEN cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
+xcm_reference_n cm_return VCM cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
+* diode and return as the cmfb loads, so the sense drains sit lower than the least sense gate plus |vtp|
+xcm_diode cmfb cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=96 l=4 nf=8 ad=27.84 as=34.8 pd=100.64 ps=125.8
+xcm_return cm_return cm_return VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=96 l=4 nf=8 ad=27.84 as=34.8 pd=100.64 ps=125.8
 
 * power down
 * w 2 clamps hold the outputs at VSSA, the w 1 pull-offs only hold gates
