@@ -2,9 +2,10 @@
 
 The tune bench's full-swing transient (every output at 1 Vpp differential at f0) is run
 once more with every op-amp device's vds and vdsat saved. The switches of the power-down
-and enable paths are left out, since they sit in triode by design. VCM is raised by a
-current into its divider, standing for its +3 sigma value under mismatch. Run it on the
-schematic (signoff sim --schematic), where the devices keep their names.
+and enable paths and the integrators' triode nulling devices are left out, since they sit
+in triode by design. VCM is raised by a current into its divider, standing for its +3 sigma
+value under mismatch. Run it on the schematic (signoff sim --schematic), where the devices
+keep their names.
 """
 import os
 import pathlib
@@ -18,7 +19,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 STAGES = {"summer": ("xdut.xcore.xsummer.xopamp", "tbq_opamp_summer"),
           "band": ("xdut.xcore.xband.xopamp", "tbq_opamp"),
           "low": ("xdut.xcore.xlow.xopamp", "tbq_opamp")}
-SWITCHES = re.compile(r"x(clamp|off|pass)_")
+SWITCHES = re.compile(r"x(clamp|off|pass|null)_")
 # sigma of VCM from the 30 offset samples at tt, and the divider's Thevenin resistance
 VCM_SIGMA_V = 0.00065
 DIVIDER_OHMS = 404e3

@@ -23,7 +23,7 @@ the gains.
                  +--[G6]<-- HP                            |                                        |
                  +--[G4]<-- BP, crossed <-----------------+                                        |
                  +--[G5]<-- LP <--------------------------------------------------------------------+
- IREF 5 uA --> bias (mirrors, VCM) --> three op-amps                     [Gi] Czarnul cell
+ IREF 5 uA --> bias (mirrors, VCM = 7/25 VB) --> three op-amps          [Gi] Czarnul cell
  CLK PD RST_N --> tonebiquad_ctrl (VCCD) --BIAS_EN, RUN--> level shifters --> bias, op-amps, switches
 ```
 
@@ -76,14 +76,18 @@ rows are pending the verdict is SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic for d_cosim and simulates the tune and func benches at typical, printing their figures |
-| `make test` | runs the measurement tests, then `signoff run` whole on each configuration in `signoff/` |
+| `make` | builds the logic for d_cosim and the integrator's layout, and simulates the tune and func benches at typical with no mismatch, printing their figures |
+| `make test` | runs the measurement and nodeset tests, then `signoff run` whole on each configuration in `signoff/` |
+| `make layout` | draws the integrator with `layout/tbq_integrator.tcl` into `build/layout/` |
+| `make picture` | renders `doc/tbq_integrator.png` from that layout with KLayout's Python module |
 | `make spice` | writes the damping cell from `spice/make_damping.py` |
-| `make nodeset` | writes the benches' nodesets from a typical operating point (`benches/make_nodeset.py`) |
+| `make nodeset` | solves the benches' nodesets from the netlist that the sign-off simulates (`benches/make_nodeset.py`) |
 | `make benches` | writes the stab bench from `benches/make_stab.py` |
+| `make margins` | every op-amp device's least saturation margin and the least triode margin at full swing with VCM at +3 sigma, at the four corners, on the schematic |
+| `make crossings` | the tune, stab, offset, supply and thd benches once at the crossings that the specification's ranges allow and the lock does not hold |
 
 The tools are ngspice 45 with its XSPICE code models and the ivlng bridge, Icarus Verilog
-13, Python 3 with NumPy, GNU make and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs
+13, Magic 8.3, Python 3 with NumPy, GNU make and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs
 what is missing from Debian's packages and then runs `make test`.
 
 ## Ports of tbq_filter
