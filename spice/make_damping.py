@@ -1,7 +1,7 @@
 import sys
 
 # chains of 18 and 19 units give G4 = G/9.24, set from typical runs for Q 10.0
-CHAINS = (18, 19)
+CHAINS = (18, 21)
 
 positions = [("a", "V1", "VTUNE", "X"), ("b", "V1", "VB", "Y"), ("c", "V2", "VB", "X"), ("d", "V2", "VTUNE", "Y")]
 device = "sky130_fd_pr__nfet_g5v0d10v5 w=4 l=14 ad=2.32 as=2.32 pd=9.16 ps=9.16"

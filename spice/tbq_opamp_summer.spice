@@ -5,36 +5,41 @@ xtail tail_mid bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=
 xtail_cascode tail bias_pc tail_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=46.4 as=52.2 pd=169.28 ps=190.44
 
 * input pair
-* w 800 l 1.5, less area than the integrators' pair because its gate capacitance against
-* the summer's input network makes a pole inside the loop, doubled with the summer's cells for offset
-xinput_p first_p INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1.5 nf=40 ad=232 as=243.6 pd=823.2 ps=864.36
-xinput_n first_n INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=800 l=1.5 nf=40 ad=232 as=243.6 pd=823.2 ps=864.36
+* w 3200 l 1.5, 4800 um2 a side, because this pair sets most of the low-pass offset,
+* in weak inversion, its gate capacitance against the summer's input network is paid back by the nulling resistor
+xinput_p first_p INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=1.5 nf=160 ad=928 as=939.6 pd=3292.8 ps=3333.96
+xinput_n first_n INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=1.5 nf=160 ad=928 as=939.6 pd=3292.8 ps=3333.96
 
 * first stage loads
-* l 8 keeps them in strong inversion for offset, most of each load fixed from vbn
-xload_fixed_p first_p bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=144 l=8 nf=24 ad=41.76 as=45.24 pd=157.92 ps=171.08
-xload_cmfb_p first_p cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 nf=4 ad=6.96 as=10.44 pd=26.32 ps=39.48
-xload_fixed_n first_n bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=144 l=8 nf=24 ad=41.76 as=45.24 pd=157.92 ps=171.08
-xload_cmfb_n first_n cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 nf=4 ad=6.96 as=10.44 pd=26.32 ps=39.48
+* fixed share w 168 l 8 from vbn, 140 uA in strong inversion for offset
+* cmfb share w 144 l 3, 20 uA near weak inversion, so the cmfb node sits low enough for the sense pair
+xload_fixed_p first_p bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=168 l=8 nf=28 ad=48.72 as=52.2 pd=184.24 ps=197.4
+xload_cmfb_p first_p cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=144 l=3 nf=12 ad=41.76 as=48.72 pd=150.96 ps=176.12
+xload_fixed_n first_n bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=168 l=8 nf=28 ad=48.72 as=52.2 pd=184.24 ps=197.4
+xload_cmfb_n first_n cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=144 l=3 nf=12 ad=41.76 as=48.72 pd=150.96 ps=176.12
 
 * second stage
-* sources at 2 uA/um, 640 uA a side, for the summer's 80 MHz aim into its heavier load
-xdriver_p OUTP first_p VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=640 l=1.5 nf=40 ad=185.6 as=194.88 pd=663.2 ps=696.36
-xsource_p source_mid_p bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=320 l=1 nf=32 ad=92.8 as=98.6 pd=338.56 ps=359.72
-xsource_cascode_p OUTP bias_pc source_mid_p VDDA sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=92.8 as=98.6 pd=338.56 ps=359.72
-xdriver_n OUTN first_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=640 l=1.5 nf=40 ad=185.6 as=194.88 pd=663.2 ps=696.36
-xsource_n source_mid_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=320 l=1 nf=32 ad=92.8 as=98.6 pd=338.56 ps=359.72
-xsource_cascode_n OUTN bias_pc source_mid_n VDDA sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=92.8 as=98.6 pd=338.56 ps=359.72
+* sources at 2 uA/um, 800 uA a side, raise the second pole against the input pair's pole
+xdriver_p OUTP first_p VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=800 l=1.5 nf=40 ad=232 as=243.6 pd=823.2 ps=864.36
+xsource_p source_mid_p bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=40 ad=116 as=121.8 pd=423.2 ps=444.36
+xsource_cascode_p OUTP bias_pc source_mid_p VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=121.8 pd=423.2 ps=444.36
+xdriver_n OUTN first_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=800 l=1.5 nf=40 ad=232 as=243.6 pd=823.2 ps=864.36
+xsource_n source_mid_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=40 ad=116 as=121.8 pd=423.2 ps=444.36
+xsource_cascode_n OUTN bias_pc source_mid_n VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=121.8 pd=423.2 ps=444.36
 
 * miller compensation
-* 36 um square mim, about 2.6 pF, the res_high_po moves its zero over the second pole
-xnull_p first_p zero_p VSSA sky130_fd_pr__res_high_po w=1 l=5
-xmiller_p zero_p OUTP sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-xnull_n first_n zero_n VSSA sky130_fd_pr__res_high_po w=1 l=5
-xmiller_n zero_n OUTN sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* two 25.5 um mim squares, 2.6 pF, drawable
+* res_high_po w 1.41 l 35.7, about 8.5 kohm, puts the zero near the loop crossover, where it
+* cancels the lag of the input pair's gate capacitance against the summer's cells
+xnull_p first_p zero_p VSSA sky130_fd_pr__res_high_po w=1.41 l=35.7
+xmiller_p_1 zero_p OUTP sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xmiller_p_2 zero_p OUTP sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xnull_n first_n zero_n VSSA sky130_fd_pr__res_high_po w=1.41 l=35.7
+xmiller_n_1 zero_n OUTN sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xmiller_n_2 zero_n OUTN sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
 * common mode feedback
-* pmos pairs, so the sensed range reaches the 0 V clamp level
+* pmos differential-difference pairs at 40 uA a side
 xcm_tail_p cm_tail_mid_p bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_tail_cascode_p cm_tail_p bias_pc cm_tail_mid_p VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_sense_p cmfb SENSEP cm_tail_p cm_tail_p sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
@@ -43,8 +48,10 @@ xcm_tail_n cm_tail_mid_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 
 xcm_tail_cascode_n cm_tail_n bias_pc cm_tail_mid_n VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_sense_n cmfb SENSEN cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_reference_n cm_return VCM cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-xcm_diode cmfb cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 nf=4 ad=6.96 as=10.44 pd=26.32 ps=39.48
-xcm_return cm_return cm_return VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 nf=4 ad=6.96 as=10.44 pd=26.32 ps=39.48
+* diodes w 288 l 3, twice the cmfb loads, hold cmfb and cm_return near 0.75 V, under the sense gates
+* by one pmos threshold at 0.3 V, the 2:1 mirror halves the cm loop gain
+xcm_diode cmfb cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=3 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08
+xcm_return cm_return cm_return VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=3 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08
 
 * power down
 * w 2 clamps hold the outputs at VSSA, the w 1 pull-offs only hold gates
@@ -67,4 +74,13 @@ xpass_bias_pc_n bias_pc EN VBPC VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1
 * where the input pair would be cut off and the op-amp latch
 xpass_bias_n bias_n EN VBN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.2436 as=0.2436 pd=2 ps=2
 xoff_bias_n bias_n EN_B VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+
+* wire load estimates
+* first stage outputs, the pair's 160 fingers and the driver gates, about 3000 um of met1 and met2
+cwfp first_p VSSA 300f
+cwfn first_n VSSA 300f
+* outputs and tail
+cwop OUTP VSSA 60f
+cwon OUTN VSSA 60f
+cwt tail VSSA 100f
 .ends tbq_opamp_summer

@@ -5,6 +5,7 @@ xopamp vgp vgn DRIVEP DRIVEN OUTP OUTN VCM VBP VBPC VBN EN EN_B VDDA VSSA tbq_op
 * g3 input
 xg3a INP INN vgn vgp VTUNE_I VB_I VSSA tbq_czarnul
 xg3b INP INN vgn vgp VTUNE_I VB_I VSSA tbq_czarnul
+xg3c INP INN vgn vgp VTUNE_I VB_I VSSA tbq_damping
 * g4 damping, crossed
 xg4a BPN BPP vgn vgp VTUNE_I VB_I VSSA tbq_damping
 xg4b BPN BPP vgn vgp VTUNE_I VB_I VSSA tbq_damping
