@@ -1,6 +1,6 @@
 import sys
 
-# chains of 18 and 19 units give G4 = G/9.24, set from typical runs for Q 10.0
+# chains of 18 and 21 units give G4 = G/9.69, which centres Q over the four corners
 CHAINS = (18, 21)
 
 positions = [("a", "V1", "VTUNE", "X"), ("b", "V1", "VB", "Y"), ("c", "V2", "VB", "X"), ("d", "V2", "VTUNE", "Y")]

@@ -5,14 +5,13 @@ xtail tail_mid bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=
 xtail_cascode tail bias_pc tail_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=46.4 as=52.2 pd=169.28 ps=190.44
 
 * input pair
-* w 3200 l 1.5, 4800 um2 a side, because this pair sets most of the low-pass offset,
-* in weak inversion, its gate capacitance against the summer's input network is paid back by the nulling resistor
+* w 3200 l 1.5, 4800 um2 a side in weak inversion, since this pair sets most of the low-pass offset
 xinput_p first_p INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=1.5 nf=160 ad=928 as=939.6 pd=3292.8 ps=3333.96
 xinput_n first_n INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=1.5 nf=160 ad=928 as=939.6 pd=3292.8 ps=3333.96
 
 * first stage loads
-* fixed share w 168 l 8 from vbn, 140 uA in strong inversion for offset
-* cmfb share w 144 l 3, 20 uA near weak inversion, so the cmfb node sits low enough for the sense pair
+* fixed share from vbn, 140 uA, l 8 keeps it in strong inversion for offset
+* cmfb share w 144 l 3 at 20 uA, near weak inversion so that cmfb sits low
 xload_fixed_p first_p bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=168 l=8 nf=28 ad=48.72 as=52.2 pd=184.24 ps=197.4
 xload_cmfb_p first_p cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=144 l=3 nf=12 ad=41.76 as=48.72 pd=150.96 ps=176.12
 xload_fixed_n first_n bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=168 l=8 nf=28 ad=48.72 as=52.2 pd=184.24 ps=197.4
@@ -28,9 +27,9 @@ xsource_n source_mid_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 n
 xsource_cascode_n OUTN bias_pc source_mid_n VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=121.8 pd=423.2 ps=444.36
 
 * miller compensation
-* two 25.5 um mim squares, 2.6 pF, drawable
+* two 25.5 um mim squares a side, 2.6 pF
 * res_high_po w 1.41 l 35.7, about 8.5 kohm, puts the zero near the loop crossover, where it
-* cancels the lag of the input pair's gate capacitance against the summer's cells
+* offsets the pole of the input pair's gate capacitance against the summer's cells
 xnull_p first_p zero_p VSSA sky130_fd_pr__res_high_po w=1.41 l=35.7
 xmiller_p_1 zero_p OUTP sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 xmiller_p_2 zero_p OUTP sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
