@@ -5,13 +5,13 @@ xtail tail_mid bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=
 xtail_cascode tail bias_pc tail_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=46.4 as=52.2 pd=169.28 ps=190.44
 
 * input pair
-* w 3200 l 1.5, 4800 um2 a side in weak inversion, since this pair sets most of the low-pass offset
+* w 3200 l 1.5, 4800 um2 a side in moderate inversion, since this pair sets most of the low-pass offset
 xinput_p first_p INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=1.5 nf=160 ad=928 as=939.6 pd=3292.8 ps=3333.96
 xinput_n first_n INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=1.5 nf=160 ad=928 as=939.6 pd=3292.8 ps=3333.96
 
 * first stage loads
 * fixed share from vbn, 140 uA, l 8 keeps it in strong inversion for offset
-* cmfb share w 144 l 3 at 20 uA, near weak inversion so that cmfb sits low
+* cmfb share w 144 l 3 at 20 uA, in moderate inversion so that cmfb sits low
 xload_fixed_p first_p bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=168 l=8 nf=28 ad=48.72 as=52.2 pd=184.24 ps=197.4
 xload_cmfb_p first_p cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=144 l=3 nf=12 ad=41.76 as=48.72 pd=150.96 ps=176.12
 xload_fixed_n first_n bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=168 l=8 nf=28 ad=48.72 as=52.2 pd=184.24 ps=197.4
@@ -47,7 +47,7 @@ xcm_tail_n cm_tail_mid_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 
 xcm_tail_cascode_n cm_tail_n bias_pc cm_tail_mid_n VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_sense_n cmfb SENSEN cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_reference_n cm_return VCM cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-* diodes w 288 l 3, twice the cmfb loads, hold cmfb and cm_return near 0.75 V, under the sense gates
+* diodes w 288 l 3, twice the cmfb loads, hold cmfb and cm_return at 0.77 to 0.96 V, under the sense gates
 * by one pmos threshold at 0.3 V, the 2:1 mirror halves the cm loop gain
 xcm_diode cmfb cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=3 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08
 xcm_return cm_return cm_return VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=3 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08
