@@ -10,12 +10,13 @@ xinput_p first_p INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=1.5 nf=160 
 xinput_n first_n INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=3200 l=1.5 nf=160 ad=928 as=939.6 pd=3292.8 ps=3333.96
 
 * first stage loads
-* fixed share from vbn, 140 uA, l 8 keeps it in strong inversion for offset
-* cmfb share w 144 l 3 at 20 uA, in moderate inversion so that cmfb sits low
-xload_fixed_p first_p bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=168 l=8 nf=28 ad=48.72 as=52.2 pd=184.24 ps=197.4
-xload_cmfb_p first_p cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=144 l=3 nf=12 ad=41.76 as=48.72 pd=150.96 ps=176.12
-xload_fixed_n first_n bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=168 l=8 nf=28 ad=48.72 as=52.2 pd=184.24 ps=197.4
-xload_cmfb_n first_n cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=144 l=3 nf=12 ad=41.76 as=48.72 pd=150.96 ps=176.12
+* fixed share from vbn, 120 uA, l 8 keeps it in strong inversion for offset
+* cmfb share of 40 uA at low density, w 288 l 6 (1728 um2 for matching), so cmfb sits under the sense gates
+* by one pmos threshold at 0.3 V, a 1:1 mirror from its diode for the cm loop's static gain
+xload_fixed_p first_p bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=144 l=8 nf=24 ad=41.76 as=45.24 pd=157.92 ps=171.08
+xload_cmfb_p first_p cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=6 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08
+xload_fixed_n first_n bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=144 l=8 nf=24 ad=41.76 as=45.24 pd=157.92 ps=171.08
+xload_cmfb_n first_n cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=6 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08
 
 * second stage
 * sources at 2 uA/um, 800 uA a side, raise the second pole against the input pair's pole
@@ -47,10 +48,9 @@ xcm_tail_n cm_tail_mid_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 
 xcm_tail_cascode_n cm_tail_n bias_pc cm_tail_mid_n VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_sense_n cmfb SENSEN cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_reference_n cm_return VCM cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-* diodes w 288 l 3, twice the cmfb loads, hold cmfb and cm_return at 0.77 to 0.96 V, under the sense gates
-* by one pmos threshold at 0.3 V, the 2:1 mirror halves the cm loop gain
-xcm_diode cmfb cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=3 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08
-xcm_return cm_return cm_return VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=3 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08
+* diodes as the cmfb loads
+xcm_diode cmfb cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=6 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08
+xcm_return cm_return cm_return VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=6 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08
 
 * power down
 * w 2 clamps hold the outputs at VSSA, the w 1 pull-offs only hold gates
