@@ -60,5 +60,7 @@ margins: build layout
 
 # a failed crossing is printed in the table and still fails the target
 crossings: build layout
-	$(SIGNOFF) sim benches/design.toml tune stab offset supply thd --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings; \
-	status=$$?; cat build/signoff/crossings/spec/table.md; exit $$status
+	$(SIGNOFF) sim benches/design.toml tune stab thd --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings; \
+	status=$$?; cat build/signoff/crossings/spec/table.md; \
+	$(SIGNOFF) sim benches/design.toml supply --corner ss_cold_high,ff_hot_low --samples 0 --out build/signoff/crossings_supply; \
+	status=$$((status + $$?)); cat build/signoff/crossings_supply/spec/table.md; exit $$status

@@ -21,7 +21,7 @@ STAGES = {"summer": ("xdut.xcore.xsummer.xopamp", "tbq_opamp_summer"),
           "low": ("xdut.xcore.xlow.xopamp", "tbq_opamp")}
 SWITCHES = re.compile(r"x(clamp|off|pass|null)_")
 # sigma of VCM from the 30 offset samples at tt, and the divider's Thevenin resistance
-VCM_SIGMA_V = 0.00065
+VCM_SIGMA_V = 0.0007
 DIVIDER_OHMS = 404e3
 
 

@@ -84,10 +84,33 @@ built from unit devices in series chains in each device position.
    * - chains of 18 and 19, summer cells and input pair doubled
      - 9.24
      - 9.90
+   * - chains of 18 and 19, summer pair W 3200 um
+     - 9.24
+     - 9.71
+   * - two chains of 19, summer pair W 3200 um
+     - 9.49
+     - 9.94
+   * - chains of 18 and 21, summer pair W 3200 um
+     - 9.69
+     - 10.11
 
-Chains of 18 and 19 units are used in each device position (148 devices in the damping
-cell), for Q 9.90 and an ac peak gain of 9.96 at the input pins at tt. The slope dQ/dQd
-of about 1.0 to 1.9 shows how strongly Q depends on the op-amps' loop lag.
+Chains of 18 and 21 units are used in each device position (156 devices in the damping
+cell). They put Q at 10.11, 10.32, 9.79 and 9.94 at tt, ss_cold, ss_hot and ff_hot, near
+the middle of 9 to 11, where chains of 19 gave 9.94 at tt but less at ss_hot. The slope
+dQ/dQd of about 1.0 to 1.9 shows how strongly Q depends on the op-amps' loop lag. The
+last three rows ran on the summer's own branch of the design, before the integrator was
+drawn.
+
+Centre gain
+-----------
+
+The 1 Vpp burst of the func bench read about 4 % under the ac peak. A func run at a tenth
+of the burst amplitude gave 10.744 at tt against an ac peak of 10.755, and the full burst
+10.231, so 4.8 of the 4.9 % shortfall is amplitude compression of the cells at full swing,
+which the high-Q loop magnifies at the peak. G3 therefore carries one damping cell in
+parallel with its two unit cells (G3 = G (2 + 1/9.69)), which raises the burst gain by
+5 % and puts gain_bp at 10.23, 10.17, 9.98 and 10.09 at tt, ss_cold, ss_hot and ff_hot,
+where ss_hot was 9.23 before (func bench, summer's branch of the design).
 
 Even-order cancellation
 -----------------------
@@ -170,14 +193,40 @@ and the stab and tune benches at tt.
      - -21.8 to 20.5 mV
      - 63.1 deg
 
-Attempt 3 is kept, with VB at 2.15 V. Doubling the input pair's area lowers its offset
-but its gate capacitance against the summer's input network puts a pole inside the
-summer loop, and doubling the cells halves that network's impedance to win the margin
-back. Reaching 15 mV at 3 sigma this way needs about four times the pair area and the
-cells, which loads every output four times as hard. Lowering R (a lower VB or a larger
-tuning overdrive) is bounded by the triode margin at ss_cold and by VTUNE at ss_hot. The
-row stays pending.
+Attempt 3 doubled the cells to win back the summer's phase margin. The next three
+attempts instead enlarged the summer's input pair by W to four times its area, 4800 um2 a
+side at L 1.5 um, and paid its gate capacitance back inside the summer loop with the
+nulling resistor (res_high_po W 1.41 um, L 35.7 um, about 8.5 kohm, which puts the zero
+near the crossover against the pole of the pair's gate capacitance and the summer's input
+network), a second stage of 800 uA a side and a Miller capacitor of two 25.5 um squares.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Attempt
+     - sigma of LP
+     - 3 sigma range
+     - least DM margin at tt
+   * - 4: pair W 3200 um, nulling resistor, 800 uA second stage, CMFB loads from a 2:1 mirror
+     - 3.51 mV
+     - -10.3 to 10.8 mV
+     - 55.0 deg at ff_hot
+   * - 5: as 4 with Q and the gain centred
+     - 3.60 mV
+     - -11.0 to 10.6 mV
+     - 64.3 deg
+   * - 6: as 5 on the drawn integrator and the bias changes, CMFB loads from a 1:1 mirror
+     - OFFSETSIGMA
+     - OFFSETRANGE
+     - PMDMTT
+
+Attempts 4 and 5 ran on the summer's branch of the design, before the integrator was drawn
+and before the common-mode reference and the integrator op-amp's CMFB changed. Their 2:1
+CMFB mirror halved the summer's static CMFB gain, and its output common mode spread -103 to
++90 mV from BP's over ten tune samples, which cost one sample its triode margin. Attempt 6
+runs the summer's CMFB loads from a 1:1 mirror of W 288 um, L 6 um devices and is the
+design as it stands, with the offset row met.
 Common-mode reference
 ---------------------
 
@@ -235,6 +284,114 @@ units narrowed the spread. Both rows come from ``signoff sim signoff/tonebiquad.
      - 12.8 mV
      - 8.8 mV
      - 7.8 mV
+
+Common-mode feedback
+--------------------
+
+The differential-difference pair's PMOS sense devices must stay saturated while each
+output swings VCM +- 0.25 V, which needs Vg,min + |VTp| above their drain, the gate of the
+CMFB share of the first-stage loads. In the first circuit that gate sat at 1.33 V, so at
+ff_hot the sense devices left saturation by up to 165 mV at full swing. The CMFB share of
+the loads, its diode and the dump diode of the reference devices now run at low current
+density, so the cmfb node sits at 0.8 to 1.0 V, while the fixed share on VBN stays long
+and in strong inversion for offset. In the integrator op-amp they are W 96 um, L 4 um at
+40 uA, with the sense and reference devices at L 2 um, and in the summer W 288 um, L 6 um
+at 40 uA. A 2:1 mirror from the summer's diode to its loads, tried first, kept the margin
+but halved the CMFB's static gain and doubled the output common-mode spread under
+mismatch, so both op-amps use 1:1 mirrors. ``make margins`` gives the least margin of
+every op-amp device at full swing, with VCM raised by its 3 sigma of 2.1 mV.
+
+MARGINSTABLE
+
+Compensation
+------------
+
+The Miller capacitors are repeated cap_mim_m3_1 units (four 23 um squares a side in the
+integrator op-amp, two 25.5 um squares in the summer). No res_high_po length served the
+integrator op-amp at every corner: L 3.97 um gave 35.3 MHz at ss_hot with res and cap low,
+L 4.5 um a low-pass integrator margin of 41.9 deg at ss_cold, and L 5 and 6 um 51.8 and
+39.4 deg at ff_hot with res and cap high. Its nulling resistors are therefore NMOS devices
+in triode (W 64 um, L 2 um, about 1.2 kohm at tt), whose gate comes from a replica of the
+second-stage drivers' VGS, so the zero follows the drivers' gm (gm2 Ron 4.6 to 5.0 at tt,
+ss_hot and ff_hot) rather than the poly sheet. The summer keeps a res_high_po of W 1.41 um,
+L 35.7 um.
+
+The integrators' UGB and margins below come from the stab bench with the estimates that
+the drawn integrator's extraction later replaced (150 fF a side on the first-stage
+outputs, 60 fF on the outputs, 50 fF on the tail) in a scratch copy, the summer's with its
+committed estimates. The lowest UGB on the schematic is 38.2 MHz, at ff_hot with res and cap
+high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Integrators, pm_dm
+     - Integrators, ugb
+     - Integrators, pm_cm
+     - Summer, pm_dm
+     - Summer, ugb
+   * - tt
+     - 65.7 / 63.7 deg
+     - 43.5 / 47.4 MHz
+     - 78.2 / 78.9 deg
+     - 64.3 deg
+     - 81.4 MHz
+   * - ss_cold
+     - 71.2 / 68.4 deg
+     - 51.7 / 57.3 MHz
+     - 80.0 / 80.7 deg
+     - 69.9 deg
+     - 97.9 MHz
+   * - ss_hot
+     - 65.7 / 62.4 deg
+     - 41.9 / 45.5 MHz
+     - 80.1 / 80.8 deg
+     - 60.9 deg
+     - 76.8 MHz
+   * - ff_hot
+     - 60.0 / 58.2 deg
+     - 39.7 / 43.0 MHz
+     - 75.9 / 76.8 deg
+     - 56.5 deg
+     - 70.9 MHz
+   * - ss_hot, res and cap low
+     - 58.5 / 55.6 deg
+     - 42.3 / 45.8 MHz
+     - 76.7 / 77.5 deg
+     - 54.9 deg
+     - 71.2 MHz
+   * - ss_cold, res and cap low
+     - 62.7 / 60.3 deg
+     - 53.1 / 58.5 MHz
+     - 76.9 / 77.8 deg
+     - 65.6 deg
+     - 90.6 MHz
+   * - ff_hot, res and cap high
+     - 68.9 / 67.1 deg
+     - 38.2 / 41.4 MHz
+     - 79.3 / 80.0 deg
+     - 62.4 deg
+     - 76.4 MHz
+
+Integrator figures are band-pass / low-pass. These were run on each op-amp's own branch of
+the design, the summer's with its 2:1 CMFB mirror, before the two were joined. The drawn
+integrator's extraction costs 13 to 15 % of its UGB against its schematic (loop bench,
+38.9 MHz extracted and 44.8 MHz schematic at tt, 35.8 and 41.1 MHz at ff_hot), mostly from
+the wiring on the virtual grounds. The in-place figures of the joined design are in the
+README's table.
+
+Open-loop gain in place
+-----------------------
+
+The stab bench reads each op-amp's DC gain in place as its differential output over the
+differential voltage at its own input pins at 1 Hz. On the schematic at tt before the
+op-amp changes it gave 75.5 dB for the summer, 81.2 dB for the band-pass integrator and
+77.4 dB for the low-pass integrator. A finite gain A makes each integrator lossy with a
+quality factor of A/R, R being the cells' (ga + gb)/(ga - gb) of about 3.6, so Q falls
+from Q0 to 1/(1/Q0 + R/A1 + R/A2): 10 becomes 9.92, a cost of 0.08. The figure that the
+bench printed before, a0_db, is read at 25 to 30 kHz above the dominant pole and is not the
+DC gain.
 
 Operating points
 ----------------

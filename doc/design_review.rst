@@ -117,7 +117,10 @@ stand on the pending list in ``signoff/pending``.
      - The summer's PMOS input pair sets 91 % of the low-pass offset variance, and 1 mV
        at a summer input moves LP by 11.5 mV.
      - blocks offset
-     - FIXC1
+     - The summer's pair is W 3200 um, L 1.5 um (4800 um2 a side, four times the first
+       circuit's), and its gate capacitance is paid back in the summer's loop by the
+       nulling resistor, which puts a zero near the crossover, and a stronger second
+       stage. Q is set again with the damping chains.
      - offset bench, 30 mismatch samples, row offset
    * - C2
      - The nodesets named 1496 nets that the netlist no longer had, and under mismatch
@@ -143,7 +146,10 @@ stand on the pending list in ``signoff/pending``.
      - The CMFB sense pair left saturation at full swing at ff_hot, by as much as
        -165 mV.
      - erodes pm_cm, common mode, THD
-     - FIXC4
+     - The CMFB share of the first-stage loads, its diode and the reference devices' dump
+       diode run at low current density, so the sense drains sit at 0.8 to 1.0 V, one
+       PMOS threshold under the lowest sense gate. Both op-amps mirror the CMFB current
+       1:1, for the CMFB's static gain.
      - ``make margins``, the least saturation margin of every op-amp device at full swing
    * - C5
      - The wake-up measurement passed six outputs stuck at 0 V or one latched at VDDA,
@@ -162,7 +168,10 @@ stand on the pending list in ``signoff/pending``.
    * - C7
      - Extraction and the passives' spread could take the lowest UGB under 35 MHz.
      - erodes ugb after extraction
-     - FIXC7
+     - No metal shield under the capacitor array. The integrator op-amp's nulling
+       resistors are NMOS devices in triode whose gate follows the second stage's VGS,
+       so the zero tracks the drivers' gm rather than the poly sheet; the lowest UGB with
+       wire estimates is 38.2 MHz, at ff_hot with res and cap high.
      - stab bench at the locked corners and at the passives-against-transistors crossings;
        loop row of the drawn integrator
    * - C8

@@ -84,7 +84,7 @@ rows are pending the verdict is SIGNOFF OPEN.
 | `make nodeset` | solves the benches' nodesets from the netlist that the sign-off simulates (`benches/make_nodeset.py`) |
 | `make benches` | writes the stab bench from `benches/make_stab.py` |
 | `make margins` | every op-amp device's least saturation margin and the least triode margin at full swing with VCM at +3 sigma, at the four corners, on the schematic |
-| `make crossings` | the tune, stab, offset, supply and thd benches once at the crossings that the specification's ranges allow and the lock does not hold |
+| `make crossings` | the tune, stab and thd benches once at the crossings that the specification's ranges allow and the lock does not hold, and the supply bench at the two crossings of VDDA and VCCD |
 
 The tools are ngspice 45 with its XSPICE code models and the ivlng bridge, Icarus Verilog
 13, Magic 8.3, Python 3 with NumPy, GNU make and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs
@@ -128,18 +128,19 @@ by about 8 % (func bench at tt, 0.0925 Vpp at the pins for 0.1 Vpp at the source
 | cell | ports | what it is |
 |---|---|---|
 | `tbq_czarnul` | V1 V2 X Y VTUNE VB VSSA | four unit nfet_g5v0d10v5 devices (W 4 um, L 14 um) with crossed gates |
-| `tbq_damping` | as tbq_czarnul | G4, each device position two chains of 18 and 19 units |
+| `tbq_damping` | as tbq_czarnul | G4 = G/9.69, each device position two chains of 18 and 21 units |
 | `tbq_cint` | AP BP AN BN | 16 cap_mim_m3_1 units of 25 um square a side, 20.2 pF |
-| `tbq_opamp` | INP INN OUTP OUTN SENSEP SENSEN VCM VBP VBPC VBN EN EN_B VDDA VSSA | integrator op-amp, two-stage Miller, PMOS input, CMFB by a differential-difference pair, 1.24 mA at the VBP unit density |
-| `tbq_opamp_summer` | as tbq_opamp | the summer's op-amp, with a smaller input pair and a stronger second stage, 1.68 mA at the VBP unit density |
-| `tbq_bias` | IREF VTUNE VB VTUNE_I VB_I VBP VBPC VBN VCM EN EN_B VDDA VSSA | mirrors from IREF, VCM from a res_high_po, gate switches |
+| `tbq_opamp` | INP INN OUTP OUTN SENSEP SENSEN VCM VBP VBPC VBN EN EN_B VDDA VSSA | integrator op-amp, two-stage Miller, PMOS input, CMFB by a differential-difference pair, NMOS nulling devices in triode that follow the second stage, 1.25 mA at the VBP unit density |
+| `tbq_opamp_summer` | as tbq_opamp | the summer's op-amp, with an input pair of 4800 um2 a side for offset, a res_high_po nulling resistor and a stronger second stage, 2.0 mA at the VBP unit density |
+| `tbq_bias` | IREF VTUNE VB VTUNE_I VB_I VBP VBPC VBN VCM EN EN_B VDDA VSSA | mirrors from IREF, VCM as 7/25 of VB_I from a res_high_po divider, gate switches |
 | `tbq_lvlshift` | A Y YB VCCD VDDA VSSA | VCCD to VDDA cross-coupled level shifter with no static current |
-| `tbq_integrator` | INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA | op-amp, input cell, capacitors and their shorts |
-| `tbq_summer` | INP INN BPP BPN LPP LPN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA | summer op-amp with cells G3 to G6, each doubled |
+| `tbq_integrator` | INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA | op-amp, input cell, capacitors and their shorts, drawn in `layout/tbq_integrator.tcl` |
+| `tbq_summer` | INP INN BPP BPN LPP LPN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA | summer op-amp with cells G3 to G6, each doubled, and one damping cell beside G3 |
 | `tbq_core` | the ports of tbq_filter, then DRIVE_HPP DRIVE_HPN DRIVE_BPP DRIVE_BPN DRIVE_LPP DRIVE_LPN | the whole filter with each op-amp's output stage on a pin |
 | `tbq_filter` | see above | tbq_core with each output stage joined to its output |
 
-These ports differ from the architecture's in four places. tbq_opamp has CMFB sense pins
+These ports differ from the architecture's in five places. VBNC is gone from the bias
+cell, the op-amps, the integrator and the summer, since no load needs an NMOS cascode. tbq_opamp has CMFB sense pins
 of its own, and tbq_integrator and tbq_summer bring the output stage out on DRIVEP and
 DRIVEN, so that the stab bench opens both the differential and the CMFB loop in the
 joint, also once the integrator is extracted. tbq_core carries those joints to its pins
@@ -153,28 +154,63 @@ enabled by RUN, and the bias by BIAS_EN.
 |---|---|---|
 | tune | `benches/tune.sp` | f0_err_pct, vtune_v, q, triode_mv, with the ideal f0 and Q from replica cells |
 | thd | `benches/thd.sp` | thd_db, hd2_db, hd3_db at 1 Vpp differential LP and 10 kHz |
-| offset | `benches/offset.sp` | vos_lp_mv |
-| wakeup | `benches/wakeup.sp` through `benches/sequence.py` | t_wake_us, the later of zero input and a 16.7 mV differential input that leaves about 15 mV at LP |
-| supply | `benches/supply.sp` through `benches/sequence.py` | i_active_ma, i_pd_na, i_pins_pd_na |
-| stab | `benches/stab.sp` | pm_dm_deg, pm_cm_deg, ugb_mhz and a0_db for each op-amp, from Tian probe pairs in the output joints |
+| offset | `benches/offset.sp` | vos_lp_mv, with vcm_v and each output's common mode, and it stops when VCM or an output's common mode is off its working point |
+| wakeup | `benches/wakeup.sp` through `benches/sequence.py` | t_wake_us, the later of zero input and a 16.7 mV differential input that leaves about 15 mV at LP, and it stops unless RUN is high and every output sits at its working common mode at the end |
+| supply | `benches/supply.sp` through `benches/sequence.py` | i_active_ma, i_pd_na, i_pins_pd_na, and it stops unless RUN is high and every output sits at its working common mode over the active window |
+| stab | `benches/stab.sp` | pm_dm_deg, pm_cm_deg, ugb_mhz and a0_db for each op-amp, from Tian probe pairs in the output joints, and each op-amp's in-place DC gain a0_dc_summer_db, a0_dc_band_db, a0_dc_low_db |
 | func | `benches/func.sp` through `benches/sequence.py` | gain_bp, in a 30-cycle 100 kHz burst after a wake-up by the logic |
 | psrr | `benches/psrr.sp` | psrr_db, the centre gain over the gain from VDDA to BP at 100 kHz |
+| loop | `benches/loop.sp` | ugb_mhz of the drawn band-pass integrator's op-amp, extracted, in the filter at VTUNE 2.9 V, the heaviest load of the tuning range |
+| margins | `benches/margins.py`, in `benches/design.toml` | least_saturation_summer_mv, least_saturation_band_mv, least_saturation_low_mv and triode_raised_mv at full swing with VCM raised by 3 sigma |
 
 Every bench drives the inputs through 1 kohm a side, VTUNE and VB through 10 kohm and
 IREF from a pfet mirror, and loads every output with 5 pF a side. Each finds VTUNE with
 the search in `benches/common/tune.ctl`. The func, wakeup and supply benches run the
 logic through d_cosim and Icarus, and since d_cosim only acts in the first analysis of an
 ngspice run, `benches/sequence.py` runs the search and the transient as two ngspice runs.
-The measurements are tested by `tests/test_measure.py` on an ideal biquad
-(`tests/cases/`).
+It stops when a cell that the configuration gives a layout is missing from the bench's
+netlist, so no bench simulates the drawn integrator's schematic. Every bench disables
+ngspice's transient fallback for the operating point, so a failed operating point stops
+the bench rather than hand on a 10 us transient. The measurements are tested by
+`tests/test_measure.py` on an ideal biquad (`tests/cases/`), the nodesets by
+`tests/test_nodeset.py` against the netlist that the sign-off simulates.
 
 The stab bench reads a0_db at a0_khz, the lowest frequency at which the biquad's own loop
-no longer feeds the op-amp's input, so it is the gain there and not at DC.
+no longer feeds the op-amp's input, so it is the gain there and not at DC. The DC gain in
+place is a0_dc_*_db.
+
+`benches/design.toml` includes the sign-off configuration and adds the crossings of the
+specification's ranges as corners, and the margins bench. Nothing in CI runs it.
+
+## Layout
+
+`layout/tbq_integrator.tcl` draws tbq_integrator from the kit's device generators in
+Magic. The op-amp is placed in mirrored halves with its input pair as a crossed quad of
+18-finger halves, the Czarnul cell as a common-centroid quad with each tuning pair on a
+diagonal, and the capacitor array as an 8 x 4 checkerboard of P and N units inside a ring
+of dummies tied to VSSA, with no shield under it. Every connection is a metal3 stub from a
+device's strap to its net's metal4 bus, placed by hand in the script. Every port and every
+net that a bench probes (the virtual grounds vgp and vgn among them) is labelled on metal4
+in the top cell.
+
+| figure | value |
+|---|---|
+| size | LAYOUTSIZE |
+| DRC, the kit's KLayout deck and Magic's full rules | LAYOUTDRC |
+| LVS, netgen | LAYOUTLVS |
+| loop row, extracted, ugb_mhz at tt, ss_cold, ss_hot, ff_hot | LAYOUTLOOP |
+
+![drawn integrator](doc/tbq_integrator.png)
+
+The picture is rendered by `make picture` from the layout. The planted layout fault
+`tests/faults/capacitor_unit_floating.patch` leaves one capacitor unit's top plate off
+the virtual ground, and LVS catches it.
 
 ## Documents
 
 | file | content |
 |---|---|
 | `doc/design_review.rst` | the review findings of the plan, their fixes and their covering benches |
-| `doc/design_notes.rst` | choices made from simulation and each design failure met |
+| `doc/design_notes.rst` | choices made from simulation, the margins and crossings tables, and each design failure met |
+| `doc/tbq_integrator.png` | the drawn integrator, rendered by `make picture` |
 | `signoff/pending` | every row, cell and fault not met or not built yet |
