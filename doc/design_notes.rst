@@ -501,3 +501,28 @@ Design failures
        ratio is also negative real there.
      - The loop measurement reads a0 at the lowest frequency with beta at most 1, and
        seeks the crossover above 1 MHz.
+   * - Three offset samples at ff_hot and two at ss_hot read up to -40.9 mV.
+     - The transient fallback above ran for them despite the nodesets.
+     - The fallback is disabled in every bench, and the common-mode changes below made
+       those samples converge.
+   * - VCM moved from 0.580 to 0.681 V over the corners and had 19.5 mV of sigma.
+     - It came from a current in res_high_po, so it followed the sheet and IREF.
+     - VCM is a res_high_po ratio of the gated cell bias VB_I.
+   * - The CMFB sense devices left saturation by up to 165 mV at ff_hot at full swing.
+     - The CMFB share of the first-stage loads ran at the VBN density, so its gate, the
+       sense devices' drain, sat at 1.33 V.
+     - The CMFB share and its diodes run at low density, which puts that gate at 0.8 to
+       1.0 V.
+   * - The output common modes spread 11 to 18 mV sigma under mismatch, correlated
+       between the outputs.
+     - One small PMOS diode in the bias cell set every op-amp's tail.
+     - Four diode units.
+   * - With the summer's CMFB loads fed from a 2:1 mirror, one tune sample lost its
+       triode margin.
+     - The mirror halved the CMFB's static gain, and the summer's output common mode
+       spread -103 to +90 mV from BP's.
+     - A 1:1 mirror of W 288 um, L 6 um devices.
+   * - No length of res_high_po nulling resistor gave the integrator op-amp its UGB and
+       margins at every corner.
+     - The resistor follows the poly sheet, the second stage's gm does not.
+     - NMOS nulling devices in triode, biased from a replica of the second stage.
