@@ -99,7 +99,8 @@ cell). They put Q at 10.11, 10.32, 9.79 and 9.94 at tt, ss_cold, ss_hot and ff_h
 the middle of 9 to 11, where chains of 19 gave 9.94 at tt but less at ss_hot. The slope
 dQ/dQd of about 1.0 to 1.9 shows how strongly Q depends on the op-amps' loop lag. The
 last three rows ran on the summer's own branch of the design, before the integrator was
-drawn.
+drawn. The clean-clone sign-off run of the joined design, with the integrators extracted,
+gives Q 10.12, 10.30, 10.05 and 9.93.
 
 Centre gain
 -----------
@@ -110,15 +111,18 @@ of the burst amplitude gave 10.744 at tt against an ac peak of 10.755, and the f
 which the high-Q loop magnifies at the peak. G3 therefore carries one damping cell in
 parallel with its two unit cells (G3 = G (2 + 1/9.69)), which raises the burst gain by
 5 % and puts gain_bp at 10.23, 10.17, 9.98 and 10.09 at tt, ss_cold, ss_hot and ff_hot,
-where ss_hot was 9.23 before (func bench, summer's branch of the design).
+where ss_hot was 9.23 before (func bench, summer's branch of the design). The clean-clone
+sign-off run of the joined design, with the integrators extracted, gives 10.29, 10.13,
+10.39 and 10.24.
 
 Even-order cancellation
 -----------------------
 
 The Czarnul cells' crossed gates cancel the square-law term, which shows in the thd bench
-(1 Vpp differential at LP, 10 kHz) of the clean-clone sign-off run named in the README.
-With nominal devices HD2 is near -120 dB at every corner, far under HD3, and the
-distortion is odd order. Mismatch between the four devices of a cell brings HD2 back.
+(1 Vpp differential at LP, 10 kHz) of the clean-clone sign-off run named in the README,
+with the integrators extracted. With nominal devices HD2 lies at -114 to -121 dB, far
+under HD3, and the distortion is odd order. Mismatch between the four devices of a cell
+brings HD2 back.
 
 .. list-table::
    :header-rows: 1
@@ -128,29 +132,29 @@ distortion is odd order. Mismatch between the four devices of a cell brings HD2 
      - HD2
      - HD3
    * - tt
-     - -73.8 dB
-     - -120.1 dB
-     - -74.5 dB
+     - -72.3 dB
+     - -118.5 dB
+     - -72.6 dB
    * - ss_cold
-     - -61.8 dB
-     - -119.9 dB
-     - -61.9 dB
+     - -69.1 dB
+     - -121.1 dB
+     - -69.3 dB
    * - ss_hot
-     - -58.3 dB
-     - -120.5 dB
-     - -59.3 dB
+     - -72.7 dB
+     - -113.9 dB
+     - -73.0 dB
    * - ff_hot
-     - -63.3 dB
-     - -120.3 dB
-     - -63.5 dB
+     - -72.8 dB
+     - -118.2 dB
+     - -73.1 dB
    * - tt, sample 1
-     - -68.7 dB
-     - -70.7 dB
-     - -78.1 dB
-   * - tt, sample 3, the worst of ten
-     - -55.5 dB
-     - -55.6 dB
-     - -78.7 dB
+     - -66.6 dB
+     - -67.7 dB
+     - -74.4 dB
+   * - tt, sample 2, the worst of ten
+     - -61.8 dB
+     - -62.2 dB
+     - -72.9 dB
 
 Low-pass offset
 ---------------
@@ -217,16 +221,20 @@ network), a second stage of 800 uA a side and a Miller capacitor of two 25.5 um 
      - -11.0 to 10.6 mV
      - 64.3 deg
    * - 6: as 5 on the drawn integrator and the bias changes, CMFB loads from a 1:1 mirror
-     - OFFSETSIGMA
-     - OFFSETRANGE
-     - PMDMTT
+     - 4.33 mV
+     - -12.9 to 13.1 mV
+     - 63.1 deg
 
 Attempts 4 and 5 ran on the summer's branch of the design, before the integrator was drawn
 and before the common-mode reference and the integrator op-amp's CMFB changed. Their 2:1
 CMFB mirror halved the summer's static CMFB gain, and its output common mode spread -103 to
 +90 mV from BP's over ten tune samples, which cost one sample its triode margin. Attempt 6
 runs the summer's CMFB loads from a 1:1 mirror of W 288 um, L 6 um devices and is the
-design as it stands, with the offset row met.
+design as it stands. Its row comes from the offset bench of ``signoff run
+signoff/tonebiquad.toml`` with the integrators extracted, and meets the 15 mV row with
+1.9 mV to spare, though not the 12 mV aimed at. Its sigma is 0.7 mV above attempt 5's.
+Which of the changes since adds that variance was not run apart.
+
 Common-mode reference
 ---------------------
 
@@ -289,19 +297,68 @@ Common-mode feedback
 --------------------
 
 The differential-difference pair's PMOS sense devices must stay saturated while each
-output swings VCM +- 0.25 V, which needs Vg,min + |VTp| above their drain, the gate of the
-CMFB share of the first-stage loads. In the first circuit that gate sat at 1.33 V, so at
-ff_hot the sense devices left saturation by up to 165 mV at full swing. The CMFB share of
-the loads, its diode and the dump diode of the reference devices now run at low current
-density, so the cmfb node sits at 0.8 to 1.0 V, while the fixed share on VBN stays long
-and in strong inversion for offset. In the integrator op-amp they are W 96 um, L 4 um at
-40 uA, with the sense and reference devices at L 2 um, and in the summer W 288 um, L 6 um
-at 40 uA. A 2:1 mirror from the summer's diode to its loads, tried first, kept the margin
-but halved the CMFB's static gain and doubled the output common-mode spread under
-mismatch, so both op-amps use 1:1 mirrors. ``make margins`` gives the least margin of
-every op-amp device at full swing, with VCM raised by its 3 sigma of 2.1 mV.
+output swings VCM +- 0.25 V, which needs the least sense gate voltage plus the PMOS
+threshold above their drain, the gate of the CMFB share of the first-stage loads. In the
+first circuit that gate sat at 1.33 V, so at ff_hot the sense devices left saturation by
+up to 165 mV at full swing. The CMFB share of the loads, its diode and the dump diode of
+the reference devices now run at low current density, so the cmfb node sits at 0.8 to 1.0
+V, while the fixed share on VBN stays long and in strong inversion for offset. In the
+integrator op-amp they are W 96 um, L 4 um at 40 uA, with the sense and reference devices
+at L 2 um, and in the summer W 288 um, L 6 um at 40 uA. A 2:1 mirror from the summer's
+diode to its loads, tried first, kept the margin but halved the CMFB's static gain and
+doubled the output common-mode spread under mismatch, so both op-amps use 1:1 mirrors.
+``make margins`` gives the least margin of every op-amp device at full swing, with VCM
+raised by its 3 sigma of 2.1 mV.
 
-MARGINSTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Summer
+     - Band-pass integrator
+     - Low-pass integrator
+     - Least CMFB sense device
+     - Triode margin
+     - VCM raised
+   * - tt
+     - 168.9 mV
+     - 153.3 mV
+     - 157.1 mV
+     - 446.7 mV
+     - 180.4 mV
+     - 0.6007 V
+   * - ss_cold
+     - 203.3 mV
+     - 191.0 mV
+     - 196.3 mV
+     - 540.2 mV
+     - 71.8 mV
+     - 0.6011 V
+   * - ss_hot
+     - 148.8 mV
+     - 121.9 mV
+     - 125.5 mV
+     - 420.9 mV
+     - 233.1 mV
+     - 0.6014 V
+   * - ff_hot
+     - 138.1 mV
+     - 119.7 mV
+     - 123.1 mV
+     - 363.7 mV
+     - 276.7 mV
+     - 0.6001 V
+
+The op-amp columns hold each op-amp's least saturation margin, VDS - VDSAT of the device
+with the least, over the transient, and at every corner that device is a second-stage
+driver at the bottom of the output swing. The triode nulling devices are left out, since
+they are meant to be in triode. The CMFB sense column holds the least of the six sense
+devices. The table is printed by ``make margins`` (with ``benches/collect.py``), which
+runs the tune bench's full-swing transient with ``signoff sim --schematic`` at the four
+corners, and the CMFB sense column is read from the same runs' logs. The runs swing each output
+VCM +- 0.25 V. A swing of VCM +- 0.3 V lowers a sense device's gate by 50 mV more, which
+the least sense margin, 363.7 mV at ff_hot, holds with room to spare. That wider swing was
+not run.
 
 Compensation
 ------------
@@ -433,6 +490,170 @@ circuit's column was run after the common-mode changes below. Before the bias ce
 diode was enlarged, samples 6 and 28 converged too, but the offset bench stopped on its own
 guard, which refuses a figure from an output more than 50 mV from VCM: their high-pass
 common mode sat 53 and 57 mV under VCM.
+
+Reference current
+-----------------
+
+The op-amps' currents follow IREF, while VCM and the cells' gates do not. A run of
+``signoff sim signoff/tonebiquad.toml tune stab thd func --corner tt --samples 0 --at
+reference_current=4.5u,5.5u``, with the integrators extracted, holds every row of those
+benches at 5 uA +- 10 %. The offset, wake-up, supply and PSRR benches, the mismatch
+samples and the other corners were not run at those currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IREF
+     - vtune_v
+     - q
+     - gain_bp
+     - thd_db
+     - triode_mv
+     - least pm_dm
+     - least ugb
+   * - 4.5 uA
+     - 2.569
+     - 10.23
+     - 10.38
+     - -72.3
+     - 183.2
+     - 63.6 deg
+     - 36.7 MHz
+   * - 5.0 uA
+     - 2.569
+     - 10.12
+     - 10.29
+     - -72.3
+     - 183.0
+     - 63.1 deg
+     - 39.5 MHz
+   * - 5.5 uA
+     - 2.569
+     - 10.02
+     - 10.21
+     - -72.3
+     - 182.9
+     - 62.5 deg
+     - 42.2 MHz
+
+The 5.0 uA row comes from the clean-clone sign-off run.
+
+Crossings
+---------
+
+The lock holds four corners. ``make crossings`` runs the tune, stab and thd benches once,
+with no mismatch, at the crossings that the specification's ranges allow and the lock does
+not hold, and the supply bench at the two crossings of VDDA and VCCD. Its corners are
+defined in ``benches/design.toml``, and the integrators run extracted as in the sign-off.
+Every row that these benches give is met at every crossing, so no corner was added to the
+sign-off and none is pending. The least margins are the triode margin at fs_cold,
+55.9 mV, and the UGB at ff_hot with res and cap high, 34.0 MHz. The op-amp columns hold
+the least of the three op-amps. The supply bench takes i_pd at 85 C and 3.6 V, as its row
+says, and i_active at the crossing's own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, temperature, VDDA, passives
+     - vtune_v
+     - triode_mv
+     - q
+     - thd_db
+     - pm_dm_deg
+     - pm_cm_deg
+     - ugb_mhz
+     - i_active, i_pd
+   * - ss_cold_high
+     - ss, -40 C, 3.6 V, res and cap high
+     - 2.450
+     - 84.6
+     - 10.24
+     - -70.7
+     - 66.3
+     - 62.1
+     - 44.3
+     - 5.13 mA, 2.1 nA
+   * - ff_hot_low
+     - ff, 85 C, 3.0 V, res and cap low
+     - 2.662
+     - 273.3
+     - 9.96
+     - -72.7
+     - 55.3
+     - 61.9
+     - 37.4
+     - 4.77 mA, 4.2 nA
+   * - ff_cold
+     - ff, -40 C, 3.6 V, res and cap low
+     - 2.376
+     - 118.0
+     - 10.27
+     - -70.2
+     - 61.9
+     - 67.0
+     - 46.0
+     - not run
+   * - sf_cold
+     - sf, -40 C, 3.3 V
+     - 2.412
+     - 127.0
+     - 10.48
+     - -66.7
+     - 67.3
+     - 70.1
+     - 43.7
+     - not run
+   * - sf_hot
+     - sf, 85 C, 3.3 V
+     - 2.740
+     - 289.9
+     - 10.16
+     - -72.9
+     - 61.8
+     - 68.9
+     - 34.9
+     - not run
+   * - fs_cold
+     - fs, -40 C, 3.3 V
+     - 2.413
+     - 55.9
+     - 10.08
+     - -68.5
+     - 65.3
+     - 66.9
+     - 46.8
+     - not run
+   * - fs_hot
+     - fs, 85 C, 3.3 V
+     - 2.741
+     - 217.5
+     - 9.82
+     - -73.0
+     - 59.0
+     - 67.9
+     - 36.8
+     - not run
+   * - ss_hot_passives_low
+     - ss, 85 C, 3.0 V, res and cap low
+     - 2.674
+     - 234.7
+     - 9.76
+     - -72.5
+     - 53.6
+     - 61.9
+     - 38.5
+     - not run
+   * - ff_hot_passives_high
+     - ff, 85 C, 3.6 V, res and cap high
+     - 2.809
+     - 279.9
+     - 10.22
+     - -72.8
+     - 63.1
+     - 70.7
+     - 34.0
+     - not run
 
 Design failures
 ---------------

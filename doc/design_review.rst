@@ -25,7 +25,7 @@ stand on the pending list in ``signoff/pending``.
      - VB lowered to 2.15 V from the replica threshold and the unit sized for about
        0.4 V of tuning overdrive at tt, so R is 3.0 to 4.2. Q is set at tt by the
        damping cell's series count.
-     - tune bench rows q and q_mismatch at every corner; stab bench row ugb
+     - tune bench rows q and q_mismatch at every corner, stab bench row ugb
    * - R2
      - At DC each integrator forces its input to R times its op-amp offset, so the
        low-pass offset is about 21 sigma(Vos) at R 6.3, over 60 mV at 3 sigma.
@@ -40,7 +40,7 @@ stand on the pending list in ``signoff/pending``.
        integrator about R/A0 of its Q.
      - erodes q
      - Open-loop gain of at least 70 dB into the in-place load.
-     - stab bench figure a0_db for each op-amp; tune bench row q
+     - stab bench figure a0_db for each op-amp, tune bench row q
    * - R4
      - The input cell loads each input pin with about 1/(R G3), so gain measured from
        the source behind 1 kohm reads about 9 % low.
@@ -61,7 +61,7 @@ stand on the pending list in ``signoff/pending``.
      - blocks i_pd in use
      - The bias cell opens VTUNE and VB when disabled and pulls the internal gate nets
        to VSSA. The supply bench prints the INP, INN, VTUNE and VB pin currents.
-     - supply bench figure i_pins_pd_na; row i_pd
+     - supply bench figure i_pins_pd_na, row i_pd
    * - R7
      - A synchronous power-down entry leaves the filter on when the clock stops as pd
        rises.
@@ -75,7 +75,7 @@ stand on the pending list in ``signoff/pending``.
      - erodes i_pd
      - i_pd counts VDDA, IREF and the level shifters on VCCD. The logic's leakage will
        come from the flow's power report.
-     - supply bench; the flow bench is pending
+     - supply bench, the flow bench is pending
    * - R9
      - Cell and op-amp noise both scale with R, and the kit can give a triode
        nfet_g5v0d10v5 negative thermal noise.
@@ -88,7 +88,7 @@ stand on the pending list in ``signoff/pending``.
        44 MHz at 60 deg.
      - erodes ugb, pm_dm
      - More current in the second stage, spent where the margins need it.
-     - stab bench rows ugb, pm_dm, pm_cm; supply bench row i_active
+     - stab bench rows ugb, pm_dm, pm_cm, supply bench row i_active
    * - R11
      - Wake-up is N1 plus the ring-down from the shorted capacitors to the offset state,
        79 us at Q 11 with 15 mV of offset.
@@ -132,7 +132,7 @@ stand on the pending list in ``signoff/pending``.
        fallback, so a failed operating point stops the bench. On the first circuit the
        three ff_hot samples that fell back now stop, and on the present circuit they
        converge.
-     - ``tests/test_nodeset.py``; the ff_hot samples in the design notes
+     - ``tests/test_nodeset.py``, the ff_hot samples in the design notes
    * - C3
      - VCM moved with the reference current and the poly sheet, 0.580 to 0.681 V over the
        corners, with 19.5 mV of sigma under mismatch.
@@ -141,7 +141,7 @@ stand on the pending list in ``signoff/pending``.
        0.5990 V over the corners, 0.70 mV sigma. The bias cell's PMOS diode was enlarged
        so that the outputs' common mode spreads less under mismatch.
      - offset bench figures vcm_v and common_hp_v, common_bp_v, common_lp_v for every
-       sample; the margins bench's triode margin with VCM at +3 sigma
+       sample, the margins bench's triode margin with VCM at +3 sigma
    * - C4
      - The CMFB sense pair left saturation at full swing at ff_hot, by as much as
        -165 mV.
@@ -170,9 +170,10 @@ stand on the pending list in ``signoff/pending``.
      - erodes ugb after extraction
      - No metal shield under the capacitor array. The integrator op-amp's nulling
        resistors are NMOS devices in triode whose gate follows the second stage's VGS,
-       so the zero tracks the drivers' gm rather than the poly sheet; the lowest UGB with
-       wire estimates is 38.2 MHz, at ff_hot with res and cap high.
-     - stab bench at the locked corners and at the passives-against-transistors crossings;
+       so the zero tracks the drivers' gm rather than the poly sheet. The lowest UGB with
+       wire estimates is 38.2 MHz, at ff_hot with res and cap high. With the integrators
+       extracted it is 36.2 MHz over the locked corners and 34.0 MHz at that crossing.
+     - stab bench at the locked corners and at the passives-against-transistors crossings,
        loop row of the drawn integrator
    * - C8
      - Resistor widths and capacitor sizes that the kit's generators do not draw, and an
@@ -187,16 +188,16 @@ stand on the pending list in ``signoff/pending``.
      - tbq_integrator is a cell of the models configuration with its layout and
        ``parasitics = "c"``, listed in every command bench, and ``benches/sequence.py``
        stops when a drawn cell is missing from the bench's netlist.
-     - ``tests/test_sequence.py``; the func, wakeup and supply benches
+     - ``tests/test_sequence.py``, the func, wakeup and supply benches
    * - P2
      - The extracted netlist is flat, so inner probes and nodesets lose their nets.
      - voids rows after extraction
      - The virtual grounds and every probed net are labelled on metal, inner-device
        margins come from ``signoff sim --schematic``, and the nodesets are solved from the
        extracted netlist. The layout fault is a connectivity slip aimed at LVS.
-     - ``tests/test_nodeset.py``; ``make margins``; the layout fault
+     - ``tests/test_nodeset.py``, ``make margins`` and the layout fault
    * - P3
      - The active-current row passed a filter whose RUN never rose.
      - a row passes on a broken circuit
      - See C5. The supply bench checks the working point over its averaging window.
-     - ``tests/test_measure.py``; supply bench row i_active
+     - ``tests/test_measure.py``, supply bench row i_active

@@ -1,4 +1,4 @@
-"""Prints the README's results table from a sign-off run's values.csv, one row a line, a corner a column."""
+"""Prints the README's results table from a sign-off run's values.csv, one row a line, a corner a column, with the cells that ran extracted."""
 import csv
 import sys
 import tomllib
@@ -19,7 +19,14 @@ def cell(values, notes):
     return text + (f" ({', '.join(others)})" if others else "")
 
 
-def main(path, limits_path):
+def drawn_cells(config, bench):
+    """The cells with a layout that a bench simulates: every one for a deck, those listed for a command."""
+    drawn = [entry["name"] for entry in config.get("cell", []) if "layout" in entry]
+    listed = next((entry.get("cell") for entry in config.get("bench", []) if entry["name"] == bench), None)
+    return [name for name in drawn if listed is None or name in listed]
+
+
+def main(path, limits_path, config_path):
     values, notes, order, netlists = defaultdict(list), defaultdict(list), [], defaultdict(set)
     with open(path) as stream:
         for record in csv.DictReader(stream):
@@ -32,6 +39,8 @@ def main(path, limits_path):
             notes[key].append(rest)
     with open(limits_path, "rb") as stream:
         specs = {spec["name"]: spec for spec in tomllib.load(stream)["spec"]}
+    with open(config_path, "rb") as stream:
+        config = tomllib.load(stream)
     print("| row | limit | " + " | ".join(CORNERS) + " | netlist |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|")
     for name in order:
@@ -39,8 +48,12 @@ def main(path, limits_path):
         bounds = ([f">= {spec['min']:g}"] if "min" in spec else []) + ([f"<= {spec['max']:g}"] if "max" in spec else [])
         limit = " and ".join(bounds) + (f" {spec['unit']}" if spec.get("unit") else "")
         cells = [cell(values[(name, corner)], notes[(name, corner)]) if (name, corner) in values else "" for corner in CORNERS]
-        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {', '.join(sorted(netlists[name]))} |")
+        kinds = sorted(netlists[name])
+        drawn = drawn_cells(config, spec.get("figure", "").partition(".")[0])
+        if kinds == ["schematic"] and drawn:
+            kinds = [f"extracted {', '.join(drawn)}"]
+        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {', '.join(kinds)} |")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], sys.argv[3])

@@ -35,11 +35,12 @@ VSSA, the cells' gates are pulled to VSSA and the reference path is open.
 ## Results
 
 Every row of the specification at every corner of the lock, from the sign-off run of
-`.ci/run` on a clean clone of this commit (`signoff run signoff/tonebiquad.toml`, the
-schematic netlists with junction areas and estimated wire loads). The table is printed
-by `python3 doc/results_table.py build/signoff/tonebiquad/spec/values.csv
-signoff/tonebiquad.limits.toml` from that run. Rows with samples hold the worst sample, and
-the offset row holds the bound of mean +- 3 sigma.
+`.ci/run` on a clean clone (`signoff run signoff/tonebiquad.toml`). Both integrators run
+as the drawn tbq_integrator, extracted with its capacitances, and the summer, bias, level
+shifters and replicas as schematics with junction areas and estimated wire loads. The
+table is printed by `python3 doc/results_table.py build/signoff/tonebiquad/spec/values.csv
+signoff/tonebiquad.limits.toml signoff/tonebiquad.toml` from that run. Rows with samples
+hold the worst sample, and the offset row holds the bound of mean +- 3 sigma.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
@@ -61,10 +62,11 @@ the offset row holds the bound of mean +- 3 sigma.
 | function | >= 9 and <= 11 | 9.564 | 9.55 | 9.231 | 9.418 | schematic |
 | psrr | >= 40 dB | 90.1 to 106 (10 samples) |  |  |  | schematic |
 
-The offset row is missed and stands in `signoff/pending` with the three attempts recorded
-in `doc/design_notes.rst`. The model, the logic's testbench and reset test, the OpenROAD
-flow and the dynamic range are not built yet, so their rows are not measured, and they
-stand in the pending list too. The PSRR and dynamic range rows are stretch rows.
+Every transistor row is met at every corner. The model, the logic's testbench and reset
+test, the OpenROAD flow, the noise and the dynamic range are not built yet, so their rows
+are not measured, and they stand in `signoff/pending`. The PSRR and dynamic range rows are
+stretch rows. The rows hold over a reference current of 4.5 to 5.5 uA at tt, see the
+design notes.
 
 ## Sign-off
 
@@ -191,14 +193,15 @@ diagonal, and the capacitor array as an 8 x 4 checkerboard of P and N units insi
 of dummies tied to VSSA, with no shield under it. Every connection is a metal3 stub from a
 device's strap to its net's metal4 bus, placed by hand in the script. Every port and every
 net that a bench probes (the virtual grounds vgp and vgn among them) is labelled on metal4
-in the top cell.
+in the top cell. The figures below come from `signoff run signoff/tbq_integrator.toml` in
+the clean-clone run of `.ci/run`.
 
 | figure | value |
 |---|---|
-| size | LAYOUTSIZE |
-| DRC, the kit's KLayout deck and Magic's full rules | LAYOUTDRC |
-| LVS, netgen | LAYOUTLVS |
-| loop row, extracted, ugb_mhz at tt, ss_cold, ss_hot, ff_hot | LAYOUTLOOP |
+| size | 140,154 um2, about 425 by 330 um |
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS, netgen | 88 devices and 16 ports match |
+| loop row, extracted, ugb_mhz at tt, ss_cold, ss_hot, ff_hot | 39.0, 45.8, 37.1 and 36.0 MHz (at least 30) |
 
 ![drawn integrator](doc/tbq_integrator.png)
 
