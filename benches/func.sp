@@ -20,7 +20,7 @@ set num_threads=1
 * a failed operating point stops the run, where ngspice would take a 10 us transient for one
 optran 1 1 1 0 10u 0
 save inp inn bpp bpn ready run bias_en
-tran 50n 420u 0 50n
+tran 100n 420u 0 100n
 let ready_at = -1
 meas tran ready_at when v(ready)=0.9 rise=1
 let input_pins = v(inp)-v(inn)

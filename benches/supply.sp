@@ -20,7 +20,7 @@ set num_threads=1
 optran 1 1 1 0 10u 0
 save vdda#branch vccd#branch viref#branch vsigp#branch vsign#branch vtune#branch vvb#branch
 + hpp hpn bpp bpn lpp lpn run xdut.xcore.vcm
-tran 50n 240u 0 50n
+tran 100n 240u 0 100n
 let filter_supply = -(i(vdda)+i(vccd))+i(viref)
 let pins = abs(i(vsigp))+abs(i(vsign))+abs(i(vtune))+abs(i(vvb))
 meas tran active avg filter_supply from=100u to=115u

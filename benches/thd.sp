@@ -34,7 +34,7 @@ alterparam amplitude=$&source_amplitude
 reset
 save lpp lpn
 * the first 300 us let the ringing at f0 decay, the last two periods are analysed
-tran 50n 500u 300u 50n
+tran 100n 500u 300u 100n
 wrdata thd.txt v(lpp) v(lpn)
 .endc
 .end

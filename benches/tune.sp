@@ -59,7 +59,7 @@ while swing_pass < 2
   save inp inn hpp hpn bpp bpn lpp lpn xdut.xcore.vb_i
   + xdut.xcore.xsummer.vgp xdut.xcore.xsummer.vgn xdut.xcore.xband.vgp xdut.xcore.xband.vgn
   + xdut.xcore.xlow.vgp xdut.xcore.xlow.vgn
-  tran 50n 300u 260u 50n
+  tran 100n 300u 260u 100n
   let bp_out = v(bpp)-v(bpn)
   let hp_out = v(hpp)-v(hpn)
   let lp_out = v(lpp)-v(lpn)

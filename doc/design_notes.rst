@@ -655,6 +655,56 @@ says, and i_active at the crossing's own supply.
      - 34.0
      - not run
 
+Bench run time
+--------------
+
+The sign-off took 33 minutes of its CI run, with 50 ns transient steps and a tuning
+search that stopped within 0.01 % of f0. The transients of the tune, thd, wake-up, supply
+and function benches now take 100 ns steps, and the search stops within 0.1 % of f0, a
+tenth of the f0 row. Each bench was run once at tt with ``signoff sim ... --samples 0``
+with the step alone changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure at 50 ns
+     - Figure at 100 ns
+     - Run time at 50 ns
+     - Run time at 100 ns
+   * - tune
+     - triode 183.0 mV, swing_bp 1.033 Vpp
+     - triode 182.9 mV, swing_bp 1.033 Vpp
+     - 340 s
+     - 161 s
+   * - thd
+     - -72.32 dB
+     - -72.29 dB
+     - 206 s
+     - 117 s
+   * - wakeup
+     - 79.47 us
+     - 79.48 us
+     - 510 s
+     - 444 s
+   * - supply
+     - 4.812 mA, 1.384 nA
+     - 4.812 mA, 1.384 nA
+     - 295 s
+     - 276 s
+   * - func
+     - gain 10.288
+     - gain 10.277
+     - 441 s
+     - 358 s
+
+With both changes the tune bench at tt took 120 s. Its search stopped after four passes
+instead of six, at VTUNE 2.5693 V against 2.5691 V, and it read Q 10.117 as before,
+triode 183.0 mV and f0_tuned 0.042 %. The wake-up,
+supply and function benches keep most of their time because the logic's 1 MHz clock sets
+their steps. The margins, crossings and reference current tables above were made with the
+50 ns step and the tighter search.
+
 Design failures
 ---------------
 

@@ -10,7 +10,7 @@ let tune_q = 0
 let tune_gain = 0
 * secant steps after the two ends, f0 tolerance, fine grid
 let tune_step_limit = 8
-let tune_tolerance = 1e-4
+let tune_tolerance = 1e-3
 let tune_span = 0.12
 let tune_points = 241
 let tune_fstart = tune_target/20
