@@ -34,8 +34,8 @@ VSSA, the cells' gates are pulled to VSSA and the reference path is open.
 
 ## Results
 
-Every row of the specification at every corner of the lock, from the sign-off run of
-`.ci/run` on a clean clone (`signoff run signoff/tonebiquad.toml`). Both integrators run
+Every built row of the specification at every corner of the lock, from the sign-off run
+of `.ci/run` on a clean clone of these sources (`signoff run signoff/tonebiquad.toml`). Both integrators run
 as the drawn tbq_integrator, extracted with its capacitances, and the summer, bias, level
 shifters and replicas as schematics with junction areas and estimated wire loads. The
 table is printed by `python3 doc/results_table.py build/signoff/tonebiquad/spec/values.csv
@@ -44,29 +44,30 @@ hold the worst sample, and the offset row holds the bound of mean +- 3 sigma.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| f0_tuned | <= 1 % | 0.0002872 | 0.0003311 | 0.0007122 | 0.0004004 | schematic |
-| vtune_max | <= 2.9 V | 2.564 | 2.45 | 2.8 | 2.652 | schematic |
-| triode | >= 0 mV | 216.1 | 110.9 | 149.8 | 354 | schematic |
-| q | >= 9 and <= 11 | 9.895 | 10.1 | 9.548 | 9.712 | schematic |
-| q_mismatch | >= 9 and <= 11 | 9.7 to 9.917 (10 samples) |  |  |  | schematic |
-| thd | <= -50 dB | -73.76 | -61.8 | -58.33 | -63.34 | schematic |
-| thd_mismatch | <= -50 dB | -73.62 to -55.52 (10 samples) |  |  |  | schematic |
-| offset | >= -15 and <= 15 mV | -20.86 to 19.02 (3sigma of 30 samples) |  |  |  | schematic |
-| wakeup | <= 100 us | 74.61 | 77.42 | 78.71 | 72.63 | schematic |
-| i_pd | <= 500 nA | 2.311 (temp=85 vdd=3.6) | 1.684 (temp=85 vdd=3.6) | 1.684 (temp=85 vdd=3.6) | 3.752 (temp=85 vdd=3.6) | schematic |
-| i_active | <= 5.6 mA | 4.422 |  |  |  | schematic |
-| pm_dm | >= 45 deg | 63.11 to 68.5 | 51.46 to 70.01 | 60.9 to 70.6 | 58.02 to 61.73 | schematic |
-| pm_cm | >= 45 deg | 65.51 to 72.83 | 73.16 to 78.18 | 68.33 to 74.62 | 60.51 to 69.41 | schematic |
-| ugb | >= 30 MHz | 46.18 to 112.2 | 71.94 to 134.7 | 41.9 to 106.7 | 36.84 to 96.36 | schematic |
-| function_tt | >= 9 and <= 11 | 9.564 |  |  |  | schematic |
-| function | >= 9 and <= 11 | 9.564 | 9.55 | 9.231 | 9.418 | schematic |
-| psrr | >= 40 dB | 90.1 to 106 (10 samples) |  |  |  | schematic |
+| f0_tuned | <= 1 % | 0.04184 | 0.02759 | 0.03155 | 0.04506 | extracted tbq_integrator |
+| vtune_max | <= 2.9 V | 2.569 | 2.45 | 2.825 | 2.662 | extracted tbq_integrator |
+| triode | >= 0 mV | 183 | 75.03 | 237.6 | 277.6 | extracted tbq_integrator |
+| q | >= 9 and <= 11 | 10.12 | 10.3 | 10.05 | 9.932 | extracted tbq_integrator |
+| q_mismatch | >= 9 and <= 11 | 10.04 to 10.12 (10 samples) |  |  |  | extracted tbq_integrator |
+| thd | <= -50 dB | -72.29 | -69.12 | -72.67 | -72.72 | extracted tbq_integrator |
+| thd_mismatch | <= -50 dB | -74.15 to -61.82 (10 samples) |  |  |  | extracted tbq_integrator |
+| offset | >= -15 and <= 15 mV | -12.87 to 13.11 (3sigma of 30 samples) |  |  |  | extracted tbq_integrator |
+| wakeup | <= 100 us | 79.45 | 77.82 | 78.83 | 74.15 | extracted tbq_integrator |
+| i_pd | <= 500 nA | 2.777 (temp=85 vdd=3.6) | 2.126 (temp=85 vdd=3.6) | 2.126 (temp=85 vdd=3.6) | 4.248 (temp=85 vdd=3.6) | extracted tbq_integrator |
+| i_active | <= 5.6 mA | 4.812 |  |  |  | extracted tbq_integrator |
+| pm_dm | >= 45 deg | 63.07 to 66.01 | 67.39 to 71.43 | 61.62 to 67.72 | 55.3 to 60.4 | extracted tbq_integrator |
+| pm_cm | >= 45 deg | 69.21 to 72.8 | 65.06 to 75.84 | 71.25 to 74.08 | 62.63 to 69.84 | extracted tbq_integrator |
+| ugb | >= 30 MHz | 39.51 to 82.09 | 46.94 to 98.51 | 37.15 to 77.55 | 36.22 to 71.63 | extracted tbq_integrator |
+| function_tt | >= 9 and <= 11 | 10.3 |  |  |  | extracted tbq_integrator |
+| function | >= 9 and <= 11 | 10.3 | 10.13 | 10.4 | 10.25 | extracted tbq_integrator |
+| psrr | >= 40 dB | 61.22 to 63 (10 samples) |  |  |  | extracted tbq_integrator |
 
 Every transistor row is met at every corner. The model, the logic's testbench and reset
 test, the OpenROAD flow, the noise and the dynamic range are not built yet, so their rows
-are not measured, and they stand in `signoff/pending`. The PSRR and dynamic range rows are
-stretch rows. The rows hold over a reference current of 4.5 to 5.5 uA at tt, see the
-design notes.
+are not measured and stand in `signoff/pending`. The PSRR and dynamic range rows are
+stretch rows. Of the rows above, only those of the tune, stab, thd and func benches were
+also run at a reference current of 4.5 and 5.5 uA, at tt, and they hold there (see the
+design notes).
 
 ## Sign-off
 
@@ -87,6 +88,10 @@ rows are pending the verdict is SIGNOFF OPEN.
 | `make benches` | writes the stab bench from `benches/make_stab.py` |
 | `make margins` | every op-amp device's least saturation margin and the least triode margin at full swing with VCM at +3 sigma, at the four corners, on the schematic |
 | `make crossings` | the tune, stab and thd benches once at the crossings that the specification's ranges allow and the lock does not hold, and the supply bench at the two crossings of VDDA and VCCD |
+
+The clean-clone run of `.ci/run` behind the table above took 35 minutes on 8 cores, 27 of
+them in the sign-off's benches and 6 in its planted fault, while other jobs shared the
+machine. The specification aims CI at 30 minutes, and this run misses that aim.
 
 The tools are ngspice 45 with its XSPICE code models and the ivlng bridge, Icarus Verilog
 13, Magic 8.3, Python 3 with NumPy, GNU make and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs
