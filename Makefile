@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_passives_low,ff_hot_passives_high
 
-.PHONY: all build spice benches nodeset typical test unit signoff layout picture margins crossings clean
+.PHONY: all build spice benches nodeset typical test unit signoff layout picture model datasheet margins crossings clean
 
 all: typical
 
@@ -40,8 +40,23 @@ nodeset: layout
 	$(PYTHON) benches/make_nodeset.py
 
 typical: build layout
-	$(SIGNOFF) sim signoff/tonebiquad.toml tune --corner tt --samples 0
-	$(SIGNOFF) sim signoff/tonebiquad.toml func --corner tt --samples 0
+	$(SIGNOFF) sim signoff/tonebiquad.toml tune thd noise model logic --corner tt --samples 0
+
+# the model alone at the ideal parameters
+model:
+	$(PYTHON) model/run_model.py tests/cases/model_ideal.params --measure f0 thd wake --work build/model
+
+# the datasheet's table and curves from the last sign-off run, which make test leaves in build/
+datasheet: doc/characteristics.rst doc/plot_response.png
+
+doc/values.csv: build/signoff/tonebiquad/spec/values.csv
+	cp $< $@
+
+doc/characteristics.rst: doc/values.csv doc/datasheet.py doc/results_table.py signoff/tonebiquad.limits.toml signoff/tonebiquad.toml
+	$(PYTHON) doc/datasheet.py
+
+doc/plot_response.png: build/signoff/tonebiquad/spec/values.csv doc/plots.py
+	$(PYTHON) doc/plots.py build/signoff/tonebiquad
 
 test: unit signoff
 

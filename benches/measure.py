@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -290,10 +291,111 @@ def loop(frequency, first, second, mode, above=0.0):
     return values
 
 
+# the kit's triode nfet_g5v0d10v5 reads about 0.82 of 4kT(ga + gb) at Vds = 0; outside this window the check fails
+CELL_RATIO = (0.6, 1.05)
+TUNING_NETS = ("xdut.xcore.vtune_i", "xdut.xcore.vb_i")
+
+
+def noise_ratio(text):
+    """The cell's noise over 4kT(ga + gb) as the noise deck printed it, or None with a note when it is implausible."""
+    values = re.findall(r"(?m)^cell_noise_ratio\s*=\s*(\S+)\s*$", text)
+    ratio = number(values[0]) if len(values) == 1 else None
+    if ratio is None or not math.isfinite(ratio):
+        print("note: the noise deck printed no cell noise ratio")
+        return None
+    if not CELL_RATIO[0] <= ratio <= CELL_RATIO[1]:
+        print(f"note: the cell noise ratio {ratio:.4g} is outside {CELL_RATIO[0]} to {CELL_RATIO[1]}")
+        return None
+    return ratio
+
+
+def statements(path):
+    """A netlist's statements in lower case, continuation lines joined and comments dropped."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    lines = []
+    for line in open(path, errors="replace"):
+        line = line.split(";")[0].rstrip().lower()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def tuned_devices(paths, nets=TUNING_NETS):
+    """Paths of the MOS devices whose gate lies on one of the given top-level nets."""
+    subckts, top, current = {}, [], None
+    for path in paths:
+        for line in statements(path):
+            words = line.split()
+            if words[0] == ".subckt":
+                current = [word for word in words[2:] if "=" not in word and word != "params:"], []
+                subckts[words[1]] = current
+            elif words[0] == ".ends":
+                current = None
+            elif words[0].startswith("x"):
+                (current[1] if current else top).append([word for word in words if "=" not in word])
+    found = set()
+
+    def walk(instances, prefix, mapping, depth):
+        if depth > 20:
+            raise MeasureError("the netlist nests more than 20 levels")
+        for words in instances:
+            name, nodes, model = words[0], words[1:-1], words[-1]
+            actual = [node if node == "0" else mapping.get(node, prefix + node) for node in nodes]
+            if model in subckts:
+                ports, body = subckts[model]
+                if len(ports) != len(actual):
+                    raise MeasureError(f"{prefix}{name}: {len(actual)} nodes on {model}, which has {len(ports)} ports")
+                walk(body, f"{prefix}{name}.", dict(zip(ports, actual)), depth + 1)
+            elif "fet" in model and len(actual) == 4 and actual[1] in nets:
+                found.add(prefix + name)
+
+    walk(top, "", {}, 0)
+    return found
+
+
+def corrected_noise(parts, netlists, ratio, nets=TUNING_NETS):
+    """Integrated output noise with the cells' share divided by the kit's ratio, from ngspice's noise2 vectors."""
+    totals, overall = {}, None
+    if not os.path.isfile(parts):
+        raise MeasureError(f"{parts}: no such file")
+    for line_number, line in enumerate(open(parts, errors="replace"), 1):
+        match = re.match(r"^onoise_total(?:\.m\.(\S+)\.msky130_fd_pr__[np]fet_\w+)?\s*=\s*(\S+)$", line.strip())
+        if not match:
+            continue
+        value = number(match[2].replace("-nan", "nan"))
+        if value is None or value < 0 or (match[1] is None and not math.isfinite(value)):
+            raise MeasureError(f"{parts}:{line_number}: not a noise figure: {line.strip()[:80]}")
+        if match[1] is None:
+            overall = value
+        else:
+            totals[match[1]] = value
+    if overall is None:
+        raise MeasureError(f"{parts}: no onoise_total")
+    cells = {cell for cell in tuned_devices(netlists, nets) if cell.startswith("xdut.")}
+    if not cells:
+        raise MeasureError("no device has its gate on the tuning nets")
+    missing = sorted(cell for cell in cells if cell not in totals or not math.isfinite(totals[cell]))
+    if missing:
+        raise MeasureError(f"{len(missing)} cell devices have no finite noise figure, {missing[0]} first")
+    # fully-on switches elsewhere read nan, and ngspice leaves them out of the total
+    unread = sorted(name for name, value in totals.items() if not math.isfinite(value))
+    if unread:
+        print(f"note: {len(unread)} devices outside the cells read nan noise, {unread[0]} first")
+    share = sum(totals[cell] ** 2 for cell in cells)
+    if share > overall ** 2 * (1 + 1e-6):
+        raise MeasureError("the cells' noise exceeds the total")
+    return math.sqrt(overall ** 2 + share * (1 / ratio - 1)), share / overall ** 2, len(cells)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.py", description="measurements of the tonebiquad benches")
-    parser.add_argument("kind", choices=["thd", "settle", "triode", "loop"])
-    parser.add_argument("files", nargs="+", help="wrdata files (settle: hpp hpn bpp bpn lpp lpn run vcm; loop: run 1, then run 2)")
+    parser.add_argument("kind", choices=["thd", "settle", "triode", "loop", "noise"])
+    parser.add_argument("files", nargs="+", help="wrdata files (settle: hpp hpn bpp bpn lpp lpn run vcm; loop: run 1, then run 2; noise: the noise2 vectors, then the netlists)")
     parser.add_argument("--frequency", type=float, help="thd: fundamental in Hz")
     parser.add_argument("--periods", type=int, default=5, help="thd: whole periods at the end of the run")
     parser.add_argument("--harmonics", type=int, default=9, help="thd: highest harmonic")
@@ -303,12 +405,13 @@ def main(argv=None):
     parser.add_argument("--vt", help="triode: replica threshold in V, or a wrdata file of it")
     parser.add_argument("--mode", choices=["dm", "cm"], help="loop: differential or common-mode loop")
     parser.add_argument("--above", type=float, default=0.0, help="loop: lowest frequency in Hz for the crossover")
+    parser.add_argument("--log", help="noise: the noise deck's log, with its cell noise ratio")
     arguments = parser.parse_args(argv)
     kind = arguments.kind
     try:
-        if len(arguments.files) != (2 if kind == "loop" else 1):
-            raise MeasureError("loop takes two files, the other kinds one")
-        needed = {"thd": "frequency", "settle": "release", "triode": "vt", "loop": "mode"}[kind]
+        if kind == "noise" and len(arguments.files) < 2 or kind != "noise" and len(arguments.files) != (2 if kind == "loop" else 1):
+            raise MeasureError("loop takes two files, noise two or more, the other kinds one")
+        needed = {"thd": "frequency", "settle": "release", "triode": "vt", "loop": "mode", "noise": "log"}[kind]
         if getattr(arguments, needed) is None:
             raise MeasureError(f"{kind} needs --{needed}")
         if kind == "thd":
@@ -326,6 +429,14 @@ def main(argv=None):
             time, vectors = read_wrdata(arguments.files[0])
             values, terminal, at = triode(time, vectors, threshold(arguments.vt))
             print(f"worst terminal: column {terminal} at {at * 1e6:.4g} us")
+        elif kind == "noise":
+            if not os.path.isfile(arguments.log):
+                raise MeasureError(f"{arguments.log}: no such file")
+            ratio = noise_ratio(open(arguments.log, errors="replace").read())
+            if ratio is None:
+                raise MeasureError("the cell noise check failed, so the cells' share can't be corrected")
+            corrected, share, _ = corrected_noise(arguments.files[0], arguments.files[1:], ratio)
+            values = {"vn_bp_corrected_uv": corrected * 1e6, "cell_share": share}
         else:
             runs = []
             for path in arguments.files:

@@ -24,7 +24,16 @@ if tune_gain <= 0
   echo error: the tuning search found no band-pass peak
   quit 1
 end
+op
+* the model bench starts its lone blocks from this point
+print all > filter_op.txt
+let lp_offset = v(lpp) - v(lpn)
+set plot_op=$curplot
+setplot const
+let lp_offset = {$plot_op}.lp_offset
 echo tuned_vtune = $&tune_vtune
 echo tuned_f0_err_pct = $&tune_f0_error_percent
+echo tuned_f0_hz = $&tune_f0
+echo tuned_lp_offset_v = $&lp_offset
 .endc
 .end

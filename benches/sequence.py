@@ -63,24 +63,24 @@ def inline(path, skip=frozenset()):
             yield line.replace(f'"{VVP}"', '"./control.vvp"')
 
 
-def compose(deck, header, netlist, params):
-    """The deck with the corner's header and cells, its includes read in, and params set last."""
+def compose(deck, header, netlist, params, extra=()):
+    """The deck with the corner's header and cells, its includes read in, and params and extra lines set last."""
     title, *lines = list(inline(deck, given(netlist)))
     body = [title, f".include {header}", f".include {netlist}", *lines]
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
-    body += [f".param {name}={value}" for name, value in params.items()] + [".end", ""]
+    body += [f".param {name}={value}" for name, value in params.items()] + list(extra) + [".end", ""]
     return "\n".join(body)
 
 
-def simulate(name, deck, params):
+def simulate(name, deck, params, extra=()):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     (folder / ".spiceinit").write_text(SETTINGS)
     # a bench parameter that signoff sim --at sets reaches this deck too
     if "SIGNOFF_REFERENCE_CURRENT" in os.environ:
         params = {"reference_current": os.environ["SIGNOFF_REFERENCE_CURRENT"], **params}
-    text = compose(HERE / deck, header, netlist, params)
+    text = compose(HERE / deck, header, netlist, params, extra)
     link = folder / "control.vvp"
     if '"./control.vvp"' in text:
         if not VVP.is_file():

@@ -49,6 +49,12 @@ let drive = {$plot_ac}.drive
 let ideal_f0 = unit_g/(2*pi*16*plate_c)
 let ideal_q = unit_g/damping_g
 
+* band-pass response at the tuned gates, for the datasheet
+ac dec 40 10k 1meg
+let response = (v(bpp)-v(bpn))/(v(inp)-v(inn))
+wrdata response.txt mag(response) ph(response)
+setplot const
+
 * full swing at f0, 1 Vpp differential at band-pass, rescaled once for the cells' compression
 let source_amplitude = 0.5/(tune_gain*drive)
 let swing_pass = 0

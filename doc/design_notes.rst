@@ -655,6 +655,156 @@ says, and i_active at the crossing's own supply.
      - 34.0
      - not run
 
+Noise
+-----
+
+The noise bench (``benches/noise.sp``) tunes the filter, runs ``.noise`` at the band-pass
+differential output from 1 to 200 kHz, and then checks one unit cell and one divider
+resistor of the bias cell alone, every terminal held at 0.6 V, against 4kT times their
+conductance. At Vds = 0 physics gives exactly that, and the poly resistor reads it. The
+kit's triode nfet_g5v0d10v5 reads less, so the bench corrects the cells' share of the
+output noise by that ratio. It finds the cells' devices as those whose gate lies on the
+filter's VTUNE_I or VB_I net, in the extracted integrators too, and fails when the ratio
+is not a number or lies outside 0.6 to 1.05.
+
+The ideal biquad beside it has the replica cells' G, the capacitors' C, noiseless op-amps,
+and at each virtual ground the thermal noise 4kT(ga + gb) of the cells that it sums. Its
+figure leaves out the op-amps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - cell noise over 4kT(ga + gb)
+     - 0.819
+     - 0.811
+     - 0.822
+     - 0.822
+   * - resistor noise over 4kT/R
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - ga + gb of a unit cell, uS
+     - 45.5
+     - 53.2
+     - 40.9
+     - 40.4
+   * - G of a unit cell, uS
+     - 13.4
+     - 15.0
+     - 15.0
+     - 11.9
+   * - BP noise 1 to 200 kHz, simulated, uVrms
+     - 203.9
+     - 175.1
+     - 188.8
+     - 234.4
+   * - cells' share of that noise power
+     - 87.9 %
+     - 86.5 %
+     - 88.3 %
+     - 88.8 %
+   * - BP noise, cells corrected, uVrms
+     - 222.8
+     - 192.0
+     - 206.1
+     - 256.0
+   * - ideal biquad, cells alone, uVrms
+     - 193.8
+     - 165.3
+     - 180.3
+     - 224.9
+
+These come from ``signoff sim signoff/tonebiquad.toml noise --samples 0`` at each corner.
+The 1 kohm source resistors add 4.7 uVrms a side to the simulated figure. The level shifters'
+fully-on devices read nan noise and ngspice leaves them out of its total. They only
+reach BP through the enable lines.
+
+Model
+-----
+
+``model/tonebiquad_model.sv`` is the KHN state equations at a fixed 10 ns step: the summer
+forms HP from the input, BP and LP with its three weights, and each integrator integrates
+its input at its unity-gain frequency after its excess delay. Every signal passes the
+cells' residual nonlinearity v + k2 v^2 + k3 v^3 on its way into a weight or an
+integrator, the op-amps' offset enters at the summer so that LP settles to offset_lp_v,
+and the states stay at zero until startup_s after RUN.
+
+The model bench (``benches/model.py``) takes its parameters at the corner from the blocks
+alone (``benches/model_blocks.sp``, ``benches/model_start.sp``), each loaded as in the
+filter, at the VTUNE that its own search finds for the whole filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - From
+     - tt
+   * - unity_band_hz, unity_low_hz
+     - each extracted integrator alone at the filter's f0, with a 1e6 H choke across its
+       capacitors that gives it an operating point and nothing at 100 kHz
+     - 99.77 and 99.75 kHz
+   * - excess_band_s, excess_low_s
+     - the same integrators' phase lag at f0, the summer's lag on its LP path added to
+       the band-pass integrator's, where it acts in the loop
+     - 17.1 and 4.9 ns
+   * - weight_input, weight_band, weight_low
+     - the summer alone, each input driven in turn at f0
+     - 1.056, 0.1121, 1.000
+   * - offset_lp_v
+     - the whole filter's LP at its operating point
+     - 0 V without mismatch
+   * - cell_k2_per_v, cell_k3_per_v2
+     - one unit cell swept over 1 Vpp differential into 0.6 V, a fifth-order fit
+     - 4e-12 per V, -0.0956 per V2
+   * - startup_s
+     - the blocks enabled at 1 us, until every output common mode stays within 10 mV of
+       VCM
+     - 8.1 us
+
+The lone blocks start from the whole filter's operating point at the same corner and
+VTUNE, which the bench's search leaves in ``filter_op.txt``, mapped onto their nets. With
+no nodesets, and at ss_cold and ss_hot with the typical ones, ngspice's gmin stepping
+found the lone integrators' op-amps latched at VDDA, and the bench stopped on their output
+common mode.
+
+At tt the model gives f0 99.81 kHz against the transistors' 100.04 kHz at the same VTUNE,
+0.23 % apart, Q 10.16 against 10.12 and a centre gain of 10.74 against 10.77. The summer's
+damping path lags 0.060 rad at f0, against 0.0075 rad on its LP path, from the series
+chains of the damping cells. The model has no parameter for it. It moves f0 by about
+weight_band times half that lag, 0.3 %, and Q hardly at all.
+
+The dynamic range is the model's BP amplitude at 1 % THD, over the integrated BP noise
+with the cells corrected, both at the corner. At tt the model reaches 1 % THD at
+1.66 Vpp and -50 dB at 0.93 Vpp, and the dynamic range is 68.4 dB against the 70 dB
+stretch row. Beyond about 2.9 Vpp the model's cubic cell no longer settles into a steady
+tone, and the THD search counts such a point as above its threshold. The model has no
+clipping, so its 1 % point lies where the real HP output would already clip.
+
+These figures come from ``signoff sim signoff/tonebiquad.toml model --corner tt --samples 0``.
+
+Logic and flow
+--------------
+
+``tests/logic/tonebiquad_bench.sv`` runs the control logic with the model at the ideal
+parameters of ``tests/cases/logic_model.params`` through the power-down release, the
+model's BP amplitude after ready, pd with the clock stopped, a pd pulse shorter than a
+clock period, pd during N1 and rst_n low. ``tests/logic/tonebiquad_reset.sv`` fails on any
+unknown output after power-on, after every rst_n or pd assertion and with the clock stopped.
+It found that the clear, written as an assign of rst_n and pd, gave Icarus no edge at time
+0, so bias_en, run and ready stayed unknown until the first clock edge. The clear is now an
+always_comb, which acts at time 0.
+
+``flow/flow.py`` runs the kit's stock OpenROAD flow on the logic for sky130hd with the
+ss_100C_1v60 and ff_n40C_1v95 Liberty, a 1 MHz clock and a 5 % derate, and reads the
+slack at each corner with that corner alone loaded. The leakage at ss_100C_1v60 is listed
+beside i_pd, since the logic is on VCCD and no bench of the filter measures it.
+
 Bench run time
 --------------
 
@@ -756,8 +906,10 @@ Design failures
      - The first-stage NMOS loads came up at once while the input pair's tail was still
        low, so the second stage was off and its PMOS sources pulled the outputs up.
      - Each op-amp takes its bias through local switches, and the NMOS load gate through
-       a weak one (W 0.42 um, L 8 um), which ramps the loads over about 1 us. The outputs
-       now start low, within the input range, and wake-up at ss_cold is 77 us.
+       a weak one (W 0.42 um, L 8 um), which ramps the loads over about 1 us. Wake-up at
+       ss_cold fell to 77 us. The outputs still reach VDDA for a while, in the
+       clean-clone run at tt from 1.7 us after RUN, LP for 3.4 us, as the datasheet's
+       wake-up curve shows.
    * - Offset samples spread to -76 mV, and sensitivity sums did not add up.
      - ngspice's gmin and source stepping failed, and its transient fallback runs for only
        10 us, far less than the biquad's 32 us ring-down, so the operating point was not

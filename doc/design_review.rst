@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification before design work began, and the
 findings below were fixed in the architecture. A second reading of the plan added the
 cases S1 and S2, a review of the first whole circuit added C1 to C8, and a review of the
-plan for corners and layout added P1 to P3. Each row names the failing case, how badly it hurts, what was done, and
+plan for corners and layout added P1 to P4. Each row names the failing case, how badly it hurts, what was done, and
 the bench or test that covers it now. Rows whose cover comes with a later part of the work
 stand on the pending list in ``signoff/pending``.
 
@@ -68,21 +68,25 @@ stand on the pending list in ``signoff/pending``.
      - blocks i_pd in use
      - pd and rst_n clear bias_en, run and ready asynchronously. The release passes two
        flops.
-     - func and wakeup benches run the logic. The logic testbench and reset test are
-       still to come and are listed as pending.
+     - logic bench row logic_bench (pd with the clock stopped, a pd pulse shorter than a
+       clock period, pd during N1, rst_n low) and row logic_reset, the planted fault
+       ``tests/faults/ctrl_synchronous_clear.patch``. The reset test found that the clear,
+       written as an assign, did not act at time 0 in Icarus, and it is now an
+       always_comb.
    * - R8
      - The logic leaks on VCCD in power-down, which Icarus does not model.
      - erodes i_pd
-     - i_pd counts VDDA, IREF and the level shifters on VCCD. The logic's leakage will
-       come from the flow's power report.
-     - supply bench, the flow bench is pending
+     - i_pd counts VDDA, IREF and the level shifters on VCCD. The logic's leakage comes
+       from the flow's power report at ss_100C_1v60 and is listed beside i_pd.
+     - supply bench, flow bench figure leakage_hot_na
    * - R9
      - Cell and op-amp noise both scale with R, and the kit can give a triode
        nfet_g5v0d10v5 negative thermal noise.
      - stretch dynamic_range
      - Noise budget at R near 3.7. The noise bench checks a cell alone against
        4kT(ga + gb) before the filter figure.
-     - noise bench, pending
+     - noise bench figures cell_noise_ratio and vn_bp_corrected_uv, model bench stretch
+       row dynamic_range
    * - R10
      - At 0.9 mA per op-amp the second pole limits the unity-gain frequency to about
        44 MHz at 60 deg.
@@ -201,3 +205,12 @@ stand on the pending list in ``signoff/pending``.
      - a row passes on a broken circuit
      - See C5. The supply bench checks the working point over its averaging window.
      - ``tests/test_measure.py``, supply bench row i_active
+   * - P4
+     - A model bench that takes its dynamic range in the same run as its f0 agreement
+       loses model_f0 at every corner when the noise-cell check fails, and benches share
+       no results.
+     - voids model_f0
+     - The model bench runs its own VTUNE search, prints f0_err_pct first and runs its
+       noise part last. A failed noise check or noise run prints a plain note and no
+       dr_bp_db, and f0_err_pct stands.
+     - model bench rows model_f0 and dynamic_range, ``tests/test_noise.py``

@@ -26,6 +26,21 @@ def drawn_cells(config, bench):
     return [name for name in drawn if listed is None or name in listed]
 
 
+# benches that run no transistor netlist of the filter, or not only one
+KINDS = {"model": "model, from the extracted {drawn}", "logic": "RTL and model", "flow": "routed logic"}
+
+
+def kind(config, spec, netlists):
+    bench = spec.get("figure", "").partition(".")[0]
+    drawn = drawn_cells(config, bench)
+    if bench in KINDS:
+        return KINDS[bench].format(drawn=", ".join(drawn))
+    kinds = sorted(netlists)
+    if kinds == ["schematic"] and drawn:
+        kinds = [f"extracted {', '.join(drawn)}"]
+    return ", ".join(kinds)
+
+
 def main(path, limits_path, config_path):
     values, notes, order, netlists = defaultdict(list), defaultdict(list), [], defaultdict(set)
     with open(path) as stream:
@@ -48,11 +63,7 @@ def main(path, limits_path, config_path):
         bounds = ([f">= {spec['min']:g}"] if "min" in spec else []) + ([f"<= {spec['max']:g}"] if "max" in spec else [])
         limit = " and ".join(bounds) + (f" {spec['unit']}" if spec.get("unit") else "")
         cells = [cell(values[(name, corner)], notes[(name, corner)]) if (name, corner) in values else "" for corner in CORNERS]
-        kinds = sorted(netlists[name])
-        drawn = drawn_cells(config, spec.get("figure", "").partition(".")[0])
-        if kinds == ["schematic"] and drawn:
-            kinds = [f"extracted {', '.join(drawn)}"]
-        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {', '.join(kinds)} |")
+        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {kind(config, spec, netlists[name])} |")
 
 
 if __name__ == "__main__":

@@ -20,7 +20,8 @@ module tonebiquad_ctrl #(
 
   // clear without a clock, so power-down entry works with the clock stopped
   logic clear_n;
-  assign clear_n = rst_n & ~pd;
+  // always_comb, so that the clear also acts at time 0, which an assign misses in Icarus
+  always_comb clear_n = rst_n & ~pd;
 
   // release synchronizer, second stage is bias_en
   logic release_meta;
