@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import pathlib
 import re
 import sys
 
@@ -314,7 +315,7 @@ def statements(path):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     lines = []
-    for line in open(path, errors="replace"):
+    for line in pathlib.Path(path).read_text(errors="replace").splitlines():
         line = line.split(";")[0].rstrip().lower()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
@@ -363,7 +364,7 @@ def corrected_noise(parts, netlists, ratio, nets=TUNING_NETS):
     totals, overall = {}, None
     if not os.path.isfile(parts):
         raise MeasureError(f"{parts}: no such file")
-    for line_number, line in enumerate(open(parts, errors="replace"), 1):
+    for line_number, line in enumerate(pathlib.Path(parts).read_text(errors="replace").splitlines(), 1):
         match = re.match(r"^onoise_total(?:\.m\.(\S+)\.msky130_fd_pr__[np]fet_\w+)?\s*=\s*(\S+)$", line.strip())
         if not match:
             continue
@@ -432,7 +433,7 @@ def main(argv=None):
         elif kind == "noise":
             if not os.path.isfile(arguments.log):
                 raise MeasureError(f"{arguments.log}: no such file")
-            ratio = noise_ratio(open(arguments.log, errors="replace").read())
+            ratio = noise_ratio(pathlib.Path(arguments.log).read_text(errors="replace"))
             if ratio is None:
                 raise MeasureError("the cell noise check failed, so the cells' share can't be corrected")
             corrected, share, _ = corrected_noise(arguments.files[0], arguments.files[1:], ratio)

@@ -26,14 +26,17 @@ def read(path):
     return values
 
 
-def condition(spec, records):
+def condition(spec, records, config):
+    bench = spec.get("figure", "").partition(".")[0]
+    if any(entry["name"] == bench and "no_corners" in entry for entry in config.get("bench", [])):
+        return "one run, no process corner"
     if spec.get("statistic") == "3sigma":
         return f"mean +- 3 sigma of {spec['samples']} mismatch samples at tt"
     if "samples" in spec:
         return f"{spec['samples']} mismatch samples at tt"
     if "at" in spec:
-        return ", ".join(f"{value} {'C' if name == 'temp' else 'V'}" for name, value in spec["at"].items()) + \
-            f", {', '.join(sorted({corner for corner, *_ in records}, key=results_table.CORNERS.index))}"
+        return " and ".join(f"{value} {'C' if name == 'temp' else 'V'}" for name, value in spec["at"].items()) + \
+            " at each process corner"
     corners = sorted({corner for corner, *_ in records}, key=results_table.CORNERS.index)
     return "every corner" if len(corners) == len(results_table.CORNERS) else ", ".join(corners)
 
@@ -43,8 +46,9 @@ def number(value):
 
 
 def table(values, specs, config):
+    # rows with several figures at tt, one an op-amp, give their worst there as typical
     lines = [HEADING, ".. list-table::", "   :header-rows: 1", "",
-             "   * - Parameter", "     - Condition", "     - Min", "     - Typical", "     - Max", "     - Limit",
+             "   * - Row", "     - Parameter", "     - Condition", "     - Min", "     - Typical", "     - Max", "     - Limit",
              "     - Unit", "     - Netlist"]
     for name, spec in specs.items():
         if name not in values:
@@ -55,8 +59,8 @@ def table(values, specs, config):
                    and "sigma" not in rest]
         bounds = ([f">= {spec['min']:g}"] if "min" in spec else []) + ([f"<= {spec['max']:g}"] if "max" in spec else [])
         limit = " and ".join(bounds) + (" (stretch)" if spec.get("stretch") else "")
-        cells = [spec.get("about", name), condition(spec, records), number(min(figures)),
-                 number(typical[0]) if len(typical) == 1 else "", number(max(figures)), limit, spec.get("unit", ""),
+        cells = [name, spec.get("about", ""), condition(spec, records, config), number(min(figures)),
+                 number((min if "min" in spec else max)(typical)) if typical else "", number(max(figures)), limit, spec.get("unit", ""),
                  results_table.kind(config, spec, {netlist for *_, netlist in records})]
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {text}" for text in cells[1:]]

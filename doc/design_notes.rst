@@ -787,6 +787,9 @@ tone, and the THD search counts such a point as above its threshold. The model h
 clipping, so its 1 % point lies where the real HP output would already clip.
 
 These figures come from ``signoff sim signoff/tonebiquad.toml model --corner tt --samples 0``.
+In the clean-clone sign-off run the model's f0 lay 0.227, 0.164, 0.324 and 0.278 % from
+the transistors' at tt, ss_cold, ss_hot and ff_hot, and the dynamic range was 68.4, 68.8,
+69.6 and 67.7 dB. The stretch row stays unmet, and no attempt was made to raise it.
 
 Logic and flow
 --------------
@@ -803,7 +806,11 @@ always_comb, which acts at time 0.
 ``flow/flow.py`` runs the kit's stock OpenROAD flow on the logic for sky130hd with the
 ss_100C_1v60 and ff_n40C_1v95 Liberty, a 1 MHz clock and a 5 % derate, and reads the
 slack at each corner with that corner alone loaded. The leakage at ss_100C_1v60 is listed
-beside i_pd, since the logic is on VCCD and no bench of the filter measures it.
+beside i_pd, since the logic is on VCCD and no bench of the filter measures it. In the
+clean-clone sign-off run the slack was 0.60 ns at the slow corner (removal from rst_n) and
+0.20 ns at the fast one (hold into bias_en), with no routing or antenna violation, and the
+leakage 233.5 nA at 1.60 V. The flow added hold buffers on pd and rst_n, whose minimum input
+delay the constraints set at 0.
 
 Bench run time
 --------------
@@ -853,7 +860,10 @@ instead of six, at VTUNE 2.5693 V against 2.5691 V, and it read Q 10.117 as befo
 triode 183.0 mV and f0_tuned 0.042 %. The wake-up,
 supply and function benches keep most of their time because the logic's 1 MHz clock sets
 their steps. The margins, crossings and reference current tables above were made with the
-50 ns step and the tighter search.
+50 ns step and the tighter search. The next clean-clone run took 35 minutes, and with the
+noise, model, logic and flow benches and three planted faults, the one after it 38 minutes,
+25 of them in the benches and 10 in the faults, against the 30 minutes that the
+specification aims at.
 
 Design failures
 ---------------

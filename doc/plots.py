@@ -78,7 +78,8 @@ def wakeup(spec):
 
 
 def noise(spec):
-    frequency, (density,) = measure.read_wrdata(str(spec / "noise" / "tt" / "noise_density.txt"), 1)
+    # the noise part of the model bench, which the sign-off runs at every corner
+    frequency, (density,) = measure.read_wrdata(str(spec / "model" / "tt" / "noise_density.txt"), 1)
     figure, axis = plt.subplots(figsize=SIZE)
     axis.loglog(frequency / 1e3, density * 1e9)
     axis.set_xlabel("frequency (kHz)")

@@ -1,0 +1,256 @@
+tonebiquad datasheet
+====================
+
+Description
+-----------
+
+tonebiquad is a tunable band-pass filter for a SKY130 mixed-signal MCU. It is a fully
+differential MOSFET-C Kerwin-Huelsman-Newcomb biquad with its centre at 100 kHz, a Q of 10
+and a centre gain of 10, and it brings out high-pass and low-pass outputs beside the
+band-pass. It runs from VDDA 3.0 to 3.6 V over -40 to 85 C, and its control logic runs on
+the 1.8 V VCCD. Firmware tunes it once with VTUNE and powers it down between bursts.
+
+Every resistor of the classical circuit is a Czarnul cell of four triode nfet_g5v0d10v5
+devices whose crossed gates cancel the square-law term (MOS-C KHN Filter Using Voltage Op
+Amp, CFOA, OTRA and DCVC, sections 3 and 4). Each cell conducts G = K (VTUNE - VB), so
+VTUNE sets f0 while the cells' W/L ratios set Q and the gains.
+
+Block diagram
+-------------
+
+::
+
+   VTUNE VB --> gate switches (open in power-down) --> every cell
+                                                C 20 pF a side             C 20 pF a side
+ INP/INN --[G3]--+--> summer --HP--[G1]--> band-pass integrator --BP--[G2]--> low-pass integrator --LP
+                 +--[G6]<-- HP                            |                                        |
+                 +--[G4]<-- BP, crossed <-----------------+                                        |
+                 +--[G5]<-- LP <--------------------------------------------------------------------+
+ IREF 5 uA --> bias (mirrors, VCM = 7/25 VB) --> three op-amps          [Gi] Czarnul cell
+ CLK PD RST_N --> tonebiquad_ctrl (VCCD) --BIAS_EN, RUN--> level shifters --> bias, op-amps, switches
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Level
+     - Function
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VSSA
+     - ground
+     - 0 V
+     - analog ground and substrate
+   * - VCCD
+     - supply
+     - 1.62 to 1.98 V
+     - supply of the control logic and the level shifters' input stage
+   * - INP, INN
+     - input
+     - 0.60 V +- 0.05 V common mode
+     - differential input
+   * - HPP, HPN
+     - output
+     - 0.60 V common mode, 1 Vpp differential
+     - high-pass output, for 5 pF a side
+   * - BPP, BPN
+     - output
+     - as HP
+     - band-pass output, for 5 pF a side
+   * - LPP, LPN
+     - output
+     - as HP
+     - low-pass output, for 5 pF a side
+   * - VTUNE
+     - input
+     - VB to 2.9 V
+     - tuning gate of the cells
+   * - VB
+     - input
+     - 2.15 V
+     - fixed gate of the cells
+   * - IREF
+     - input
+     - 5 uA into the pin
+     - reference current
+   * - CLK
+     - input
+     - VCCD logic
+     - sequencing clock, 1 MHz in every bench
+   * - PD
+     - input
+     - VCCD logic
+     - power-down while high, asynchronous
+   * - RST_N
+     - input
+     - VCCD logic
+     - reset while low, asynchronous
+   * - READY
+     - output
+     - VCCD logic
+     - high once the filter has settled after a power-down release
+
+CLK, PD, RST_N and READY are the pins of the control logic tonebiquad_ctrl, which drives
+the filter's BIAS_EN and RUN through level shifters. The filter alone, tbq_filter, takes
+BIAS_EN and RUN at VCCD level in their place.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification over the four corners of the sign-off (tt at 3.3 V and
+27 C, ss_cold at 3.0 V and -40 C with resistors and capacitors high, ss_hot at 3.0 V and
+85 C with them high, ff_hot at 3.6 V and 85 C with them low), with IREF 5 uA. The figures
+come from the last clean-clone sign-off run of ``.ci/run`` and are kept in
+``doc/values.csv``. Typical is the tt figure where the row has one. Both integrators run as
+the drawn and extracted tbq_integrator, the summer, bias and level shifters as schematics
+with junction areas and estimated wire loads.
+
+.. include:: characteristics.rst
+
+The rows of the tune, stab, thd and func benches also hold at IREF 4.5 and 5.5 uA at tt.
+The other rows were not run at those currents.
+
+Tuning
+------
+
+The band-pass peak follows VTUNE almost linearly from VB up, and VTUNE for 100 kHz lies
+between 2.45 V (ss_cold) and 2.83 V (ss_hot), under the 2.9 V row. The curves join the
+points of the tune bench's search at each corner. Firmware finds VTUNE by the same kind of
+search, or from a stored value for its corner, since the filter has no tuning loop of its
+own.
+
+.. image:: plot_tuning.png
+
+The band-pass response from the input pins at the tuned VTUNE, at each corner:
+
+.. image:: plot_response.png
+
+Power-down and wake-up
+----------------------
+
+PD and RST_N clear BIAS_EN, RUN and READY at once, with the clock running or stopped. On
+the release of PD the sequencer counts CLK rising edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Clock edges after the PD release
+     - At 1 MHz
+   * - BIAS_EN rises, bias cell and cell gates on
+     - 2
+     - 2 us
+   * - RUN rises, op-amps on and capacitors released
+     - 10
+     - 10 us
+   * - READY rises
+     - 74
+     - 74 us
+
+The wake-up row counts from the PD release until every output has settled with zero input
+and with a differential input that leaves about 15 mV at LP. In power-down the capacitors
+are shorted, the outputs are pulled to VSSA, the cells' gates are pulled to VSSA and the
+reference path is open. As RUN rises the outputs' common mode rises to VDDA for a few us
+before it settles at 0.6 V, which the comparator and ADC must ignore until READY.
+
+.. image:: plot_wakeup.png
+
+The power-down row counts the currents from VDDA, from IREF and of the level shifters on
+VCCD. The control logic's own leakage on VCCD comes from the OpenROAD flow's power report at
+the ss_100C_1v60 Liberty, since no bench of the filter measures it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power-down current, 85 C
+     - Value
+   * - filter from VDDA, IREF and the level shifters, 3.6 V, worst corner
+     - 4.25 nA
+   * - control logic on VCCD, ss_100C_1v60
+     - 233.5 nA (373.6 nW)
+
+Input and source
+----------------
+
+Each input pin drives the summer's G3 cells into a virtual ground, about 12 kohm a side.
+A 1 kohm source a side, as in every bench, loses about 8 % of the signal at the pins (func
+bench at tt, 0.0925 Vpp at the pins for 0.1 Vpp at the source), and the gains of the table
+are taken at the pins. The source must hold the input common mode within 0.60 V +- 0.05 V.
+
+Noise and distortion
+--------------------
+
+The band-pass output noise is integrated over 1 to 200 kHz by the noise part of the model
+bench, which runs ``benches/noise.sp`` at each corner of the sign-off run. ngspice's triode
+nfet_g5v0d10v5 reads 0.81 to 0.82 of its thermal noise, so the cells' share, 87 to 89 % of
+the noise power, is corrected by that ratio. The ideal biquad has the same cells and C and
+noiseless op-amps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, uVrms
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - BP noise, as simulated
+     - 203.9
+     - 175.1
+     - 188.8
+     - 234.4
+   * - BP noise, cells corrected
+     - 222.8
+     - 192.0
+     - 206.1
+     - 256.0
+   * - ideal biquad
+     - 193.8
+     - 165.3
+     - 180.3
+     - 224.9
+
+The spectral density below is the simulated one at tt.
+
+.. image:: plot_noise.png
+
+Distortion at large amplitude comes from the model at the parameters that the model bench
+took at tt in the sign-off run, driven at its f0. The model reaches 1 % THD at BP at 1.50
+to 1.77 Vpp over the corners, and -50 dB at 0.84 to 0.99 Vpp, which puts the dynamic range
+at 67.7 to 69.6 dB against the 70 dB stretch row. The low-pass THD at 1 Vpp and 10 kHz on
+the transistors is in the table above.
+
+.. image:: plot_distortion.png
+
+Model
+-----
+
+``model/tonebiquad_model.sv`` is a real-number SystemVerilog model of the filter for
+Icarus Verilog 13, with the ports bias_en, run, in_diff (real, V) and hp, bp, lp (real,
+differential V). It reads its parameters from the file named by ``+model_params=FILE``:
+unity_band_hz, unity_low_hz, excess_band_s, excess_low_s, weight_input, weight_band,
+weight_low, offset_lp_v, cell_k2_per_v, cell_k3_per_v2 and startup_s. The model bench
+writes such a file for its corner from block simulations, and
+``python3 model/run_model.py FILE --measure f0 thd wake --work DIR`` prints the model's
+f0, Q, gains, THD points and wake-up time. ``make model`` runs it at the ideal parameters.
+
+The model's f0 lies 0.16 to 0.32 % from the transistors' over the corners (row
+model_f0). It has no clipping and no noise, so its THD points above 1 Vpp lie where the real
+outputs near their swing limit.
+
+Layout
+------
+
+The integrator tbq_integrator is drawn in Magic (``layout/tbq_integrator.tcl``), 140,154
+um2, about 425 by 330 um, with no DRC violation and an LVS match of 88 devices and 16
+ports. Its pins are INP, INN, OUTP, OUTN, DRIVEP, DRIVEN, VTUNE_I, VB_I, VCM, VBP, VBPC,
+VBN, EN, EN_B, VDDA and VSSA, labelled on metal4. The summer, bias cell and level shifters
+are not drawn yet.
+
+.. image:: tbq_integrator.png

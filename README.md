@@ -34,8 +34,9 @@ VSSA, the cells' gates are pulled to VSSA and the reference path is open.
 
 ## Results
 
-Every built row of the specification at every corner of the lock, from the sign-off run
-of `.ci/run` on a clean clone of these sources (`signoff run signoff/tonebiquad.toml`). Both integrators run
+Every row of the specification at every corner of the lock, from the sign-off run of
+`.ci/run` on a clean clone of these sources as they stood before the datasheet was written
+from that run (`signoff run signoff/tonebiquad.toml`). Both integrators run
 as the drawn tbq_integrator, extracted with its capacitances, and the summer, bias, level
 shifters and replicas as schematics with junction areas and estimated wire loads. The
 table is printed by `python3 doc/results_table.py build/signoff/tonebiquad/spec/values.csv
@@ -60,12 +61,22 @@ hold the worst sample, and the offset row holds the bound of mean +- 3 sigma.
 | ugb | >= 30 MHz | 39.51 to 82.09 | 46.94 to 98.51 | 37.15 to 77.55 | 36.22 to 71.63 | extracted tbq_integrator |
 | function_tt | >= 9 and <= 11 | 10.3 |  |  |  | extracted tbq_integrator |
 | function | >= 9 and <= 11 | 10.3 | 10.13 | 10.4 | 10.25 | extracted tbq_integrator |
+| model_f0 | <= 2 % | 0.2272 | 0.1644 | 0.324 | 0.2783 | model, from the extracted tbq_integrator |
+| logic_bench | <= 0 | 0 |  |  |  | RTL and model |
+| logic_reset | <= 0 | 0 |  |  |  | RTL and model |
+| flow_slack_slow | >= 0 ns | 0.5995 |  |  |  | routed logic |
+| flow_slack_fast | >= 0 ns | 0.202 |  |  |  | routed logic |
+| flow_violations | <= 0 | 0 |  |  |  | routed logic |
 | psrr | >= 40 dB | 61.22 to 63 (10 samples) |  |  |  | extracted tbq_integrator |
+| dynamic_range | >= 70 dB | 68.41 | 68.83 | 69.62 | 67.66 | model, from the extracted tbq_integrator |
 
-Every transistor row is met at every corner. The model, the logic's testbench and reset
-test, the OpenROAD flow, the noise and the dynamic range are not built yet, so their rows
-are not measured and stand in `signoff/pending`. The PSRR and dynamic range rows are
-stretch rows. Of the rows above, only those of the tune, stab, thd and func benches were
+Every row is met at every corner, except the stretch row dynamic_range, 67.7 to 69.6 dB
+against 70 dB, which gates nothing. The PSRR and dynamic range rows are stretch rows. The
+model rows come from the model bench, which takes the model's parameters from the blocks
+at each corner, the extracted integrators among them. The logic and flow rows come from one
+run each, with no process corner, and stand in the tt column. The noise bench is not run
+by the sign-off, since no row reads it; the model bench's noise part runs the same deck at
+every corner. Of the rows above, only those of the tune, stab, thd and func benches were
 also run at a reference current of 4.5 and 5.5 uA, at tt, and they hold there (see the
 design notes).
 
@@ -73,28 +84,33 @@ design notes).
 
 The project needs the machine's `signoff` command (`signoff help`), which judges every
 row and check. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
-rows are pending the verdict is SIGNOFF OPEN.
+rows are pending the verdict is SIGNOFF OPEN. `signoff/pending` is empty, and the
+clean-clone run above ended SIGNOFF PASS for both configurations.
 
 ## Building and testing
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic for d_cosim and the integrator's layout, and simulates the tune and func benches at typical with no mismatch, printing their figures |
-| `make test` | runs the measurement and nodeset tests, then `signoff run` whole on each configuration in `signoff/` |
+| `make` | builds the logic for d_cosim and the integrator's layout, and simulates the tune, thd, noise, model and logic benches at typical with no mismatch, printing their figures, in about five minutes |
+| `make test` | runs the unit tests of the measurements, nodesets, model, logic bench, flow and datasheet, then `signoff run` whole on each configuration in `signoff/` |
 | `make layout` | draws the integrator with `layout/tbq_integrator.tcl` into `build/layout/` |
 | `make picture` | renders `doc/tbq_integrator.png` from that layout with KLayout's Python module |
 | `make spice` | writes the damping cell from `spice/make_damping.py` |
 | `make nodeset` | solves the benches' nodesets from the netlist that the sign-off simulates (`benches/make_nodeset.py`) |
 | `make benches` | writes the stab bench from `benches/make_stab.py` |
+| `make model` | runs the model at the ideal parameters of `tests/cases/model_ideal.params` and prints its f0, Q, gains, THD points and wake-up time |
+| `make datasheet` | copies the last sign-off run's `values.csv` to `doc/values.csv`, and writes `doc/characteristics.rst` and the datasheet's curves from that run (needs matplotlib) |
 | `make margins` | every op-amp device's least saturation margin and the least triode margin at full swing with VCM at +3 sigma, at the four corners, on the schematic |
 | `make crossings` | the tune, stab and thd benches once at the crossings that the specification's ranges allow and the lock does not hold, and the supply bench at the two crossings of VDDA and VCCD |
 
-The clean-clone run of `.ci/run` behind the table above took 35 minutes on 8 cores, 27 of
-them in the sign-off's benches and 6 in its planted fault, while other jobs shared the
-machine. The specification aims CI at 30 minutes, and this run misses that aim.
+The clean-clone run of `.ci/run` behind the table above took 38 minutes on 8 cores, with
+the machine otherwise idle: 25 of them in the sign-off's benches, 10 in its three planted
+faults and 3 in the unit tests and the integrator's configuration. The specification aims
+CI at 30 minutes, and this run misses that aim.
 
 The tools are ngspice 45 with its XSPICE code models and the ivlng bridge, Icarus Verilog
-13, Magic 8.3, Python 3 with NumPy, GNU make and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs
+13, Magic 8.3, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, GNU make and
+the SKY130 kit under `$PDK_ROOT`. `make datasheet` also needs matplotlib. `.ci/run` installs
 what is missing from Debian's packages and then runs `make test`.
 
 ## Ports of tbq_filter
@@ -167,6 +183,10 @@ enabled by RUN, and the bias by BIAS_EN.
 | stab | `benches/stab.sp` | pm_dm_deg, pm_cm_deg, ugb_mhz and a0_db for each op-amp, from Tian probe pairs in the output joints, and each op-amp's in-place DC gain a0_dc_summer_db, a0_dc_band_db, a0_dc_low_db |
 | func | `benches/func.sp` through `benches/sequence.py` | gain_bp, in a 30-cycle 100 kHz burst after a wake-up by the logic |
 | psrr | `benches/psrr.sp` | psrr_db, the centre gain over the gain from VDDA to BP at 100 kHz |
+| noise | `benches/noise.sp` | vn_bp_uv, vn_bp_corrected_uv and vn_bp_ideal_uv over 1 to 200 kHz, after cell_noise_ratio and resistor_noise_ratio from a cell and a poly resistor alone, and it fails when the cell's ratio is not a number or lies outside 0.6 to 1.05 |
+| model | `benches/model.py` | f0_err_pct of the model against the whole filter at the VTUNE that it finds, from parameters that it takes from the blocks alone (`benches/model_blocks.sp`, `benches/model_start.sp`), then dr_bp_db from the model's 1 % THD point over the corrected noise of `benches/noise.sp` |
+| logic | `benches/logic.py` | failures of the self-checking bench `tests/logic/tonebiquad_bench.sv` around the logic and the model, and unknown_outputs of the reset test `tests/logic/tonebiquad_reset.sv`, in Icarus |
+| flow | `flow/flow.py` | slack_slow_ns, slack_fast_ns, violations and leakage_hot_na of the logic after the stock OpenROAD flow on sky130hd |
 | loop | `benches/loop.sp` | ugb_mhz of the drawn band-pass integrator's op-amp, extracted, in the filter at VTUNE 2.9 V, the heaviest load of the tuning range |
 | margins | `benches/margins.py`, in `benches/design.toml` | least_saturation_summer_mv, least_saturation_band_mv, least_saturation_low_mv and triode_raised_mv at full swing with VCM raised by 3 sigma |
 
@@ -220,5 +240,6 @@ the virtual ground, and LVS catches it.
 |---|---|
 | `doc/design_review.rst` | the review findings of the plan, their fixes and their covering benches |
 | `doc/design_notes.rst` | choices made from simulation, the margins and crossings tables, and each design failure met |
+| `doc/datasheet.rst` | the datasheet, with `doc/characteristics.rst` and the curves `doc/plot_*.png` written by `make datasheet` |
 | `doc/tbq_integrator.png` | the drawn integrator, rendered by `make picture` |
 | `signoff/pending` | every row, cell and fault not met or not built yet |
