@@ -241,5 +241,6 @@ the virtual ground, and LVS catches it.
 | `doc/design_review.rst` | the review findings of the plan, their fixes and their covering benches |
 | `doc/design_notes.rst` | choices made from simulation, the margins and crossings tables, and each design failure met |
 | `doc/datasheet.rst` | the datasheet, with `doc/characteristics.rst` and the curves `doc/plot_*.png` written by `make datasheet` |
+| `doc/values.csv` | the figures of the last clean-clone sign-off run, copied from its `values.csv` by `make datasheet`, from which `doc/characteristics.rst` is written |
 | `doc/tbq_integrator.png` | the drawn integrator, rendered by `make picture` |
 | `signoff/pending` | every row, cell and fault not met or not built yet |
