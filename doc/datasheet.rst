@@ -127,7 +127,7 @@ own.
 
 .. image:: plot_tuning.png
 
-The band-pass response from the input pins at the tuned VTUNE, at each corner:
+The band-pass response from the input pins at the tuned VTUNE at each corner is below.
 
 .. image:: plot_response.png
 
@@ -157,7 +157,10 @@ The wake-up row counts from the PD release until every output has settled with z
 and with a differential input that leaves about 15 mV at LP. In power-down the capacitors
 are shorted, the outputs are pulled to VSSA, the cells' gates are pulled to VSSA and the
 reference path is open. As RUN rises the outputs' common mode rises to VDDA for a few us
-before it settles at 0.6 V, which the comparator and ADC must ignore until READY.
+before it settles at 0.6 V, which the comparator and ADC must ignore until READY. READY
+comes 74 us after the release, while the outputs settle to the wake-up row's tolerance in
+74.2 to 79.5 us over the corners, so firmware that needs the settled outputs waits about
+6 us more after READY.
 
 .. image:: plot_wakeup.png
 
