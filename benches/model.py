@@ -58,6 +58,8 @@ def startup(path, release=1.005e-6, tolerance=10e-3):
     # the enables run at VDDA, at least 3.0 V
     if enable[0] > 0.5 or enable[-1] < 2.5:
         raise measure.MeasureError(f"{path}: the enable did not rise")
+    if abs(vcm[-1] - 0.6) > 0.05:
+        raise measure.MeasureError(f"{path}: VCM ends at {vcm[-1]:.4g} V, off its 0.6 V working point")
     worst = 0.0
     for plus, minus in zip(outputs[0::2], outputs[1::2]):
         off = np.abs((plus + minus) / 2 - vcm) > tolerance

@@ -24,7 +24,11 @@ let common_summer = {$plot_op}.common_summer
 let vcm_v = {$plot_op}.vcm_v
 let summer_offset_v = {$plot_op}.summer_offset_v
 let tone_hz = {$plot_op}.tone_hz
-* the figures only hold with every op-amp at its working point
+* the figures only hold with the bias on and every op-amp at its working point
+if abs(vcm_v - 0.6) > 0.05
+  echo error: VCM is $&vcm_v V, off its 0.6 V working point
+  quit 1
+end
 if abs(common_band) > 0.05
   echo error: the band-pass integrator output common mode is $&common_band V off VCM
   quit 1

@@ -761,7 +761,7 @@ filter, at the VTUNE that its own search finds for the whole filter.
      - 0 V without mismatch
    * - cell_k2_per_v, cell_k3_per_v2
      - one unit cell swept over 1 Vpp differential into 0.6 V, a fifth-order fit
-     - 4e-12 per V, -0.0956 per V2
+     - 2e-15 per V, -0.0956 per V2
    * - startup_s
      - the blocks enabled at 1 us, until every output common mode stays within 10 mV of
        VCM

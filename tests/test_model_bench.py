@@ -72,6 +72,11 @@ class ParameterTest(unittest.TestCase):
             wrdata(path, time, np.zeros_like(time), settled, settled, late, late, settled, settled, vcm)
             with self.assertRaises(measure.MeasureError):
                 model.startup(str(path))
+            # bias off, so VCM and every output sit at 0 V
+            zero = np.zeros_like(time)
+            wrdata(path, time, enable, zero, zero, zero, zero, zero, zero, zero)
+            with self.assertRaises(measure.MeasureError):
+                model.startup(str(path))
 
     def test_block_nodesets(self):
         with tempfile.TemporaryDirectory() as folder:
