@@ -2,6 +2,7 @@
 
 module tonebiquad_bench;
 
+  // the datasheet's counts, checked against the rtl's own defaults
   localparam int N1 = 8;
   localparam int N2 = 64;
   localparam real PERIOD_NS = 1000.0;
@@ -22,7 +23,7 @@ module tonebiquad_bench;
   int case_failures;
   string case_name;
 
-  tonebiquad_ctrl #(.N1(N1), .N2(N2)) control (
+  tonebiquad_ctrl control (
       .clk(clk),
       .rst_n(rst_n),
       .pd(pd),
