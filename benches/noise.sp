@@ -86,7 +86,7 @@ end
 echo vtune_v = $&tune_vtune
 
 * band-pass noise first, so that its spectrum is the plot noise1
-noise v(bpp,bpn) vsigp dec 20 1k 200k 1
+noise v(bpp,bpn) vsigp dec 100 1k 200k 1
 print all > noise_parts.txt
 wrdata noise_density.txt noise1.onoise_spectrum
 let vn_bp_uv = onoise_total*1e6
@@ -108,13 +108,13 @@ ac lin 1 10k 10k
 let unit_s = mag(i(vcheck_x))
 let damping_s = mag(i(vcheckd_x))
 let resistor_g = mag(i(vcheck_b))
-let plate_c = mag(i(vreplica_plate))/(2*pi*10e3)/32
+let integrator_c = (mag(i(vreplica_vgn)) + mag(i(vreplica_vgp)))/2/(2*pi*10e3)
 set plot_ac=$curplot
 setplot const
 let unit_s = {$plot_ac}.unit_s
 let damping_s = {$plot_ac}.damping_s
 let resistor_g = {$plot_ac}.resistor_g
-let plate_c = {$plot_ac}.plate_c
+let integrator_c = {$plot_ac}.integrator_c
 
 * thermal noise is flat, so the integral over 10 kHz gives the density
 noise v(check_unit_sense) vcheck_x lin 11 10k 20k
@@ -129,14 +129,13 @@ setplot const
 let resistor_noise_ratio = {$plot_noise}.resistor_density/(4*boltz*absolute_temperature*resistor_g)
 
 * ideal biquad at the same G, ga + gb and C
-let ideal_c = 16*plate_c
 alterparam ideal_g=$&unit_g
 alterparam ideal_gd=$&damping_g
 alterparam ideal_s=$&unit_s
 alterparam ideal_sd=$&damping_s
-alterparam ideal_c=$&ideal_c
+alterparam ideal_c=$&integrator_c
 reset
-noise v(ideal_bpp,ideal_bpn) videal_p dec 20 1k 200k
+noise v(ideal_bpp,ideal_bpn) videal_p dec 100 1k 200k
 let vn_bp_ideal_uv = onoise_total*1e6
 set plot_noise=$curplot
 setplot const
@@ -171,5 +170,7 @@ echo unit_sum_us = $&unit_sum_us
 echo unit_g_us = $&unit_g_us
 echo vn_bp_uv = $&vn_bp_uv
 echo vn_bp_ideal_uv = $&vn_bp_ideal_uv
+let integrator_pf = integrator_c*1e12
+echo integrator_c_pf = $&integrator_pf
 .endc
 .end

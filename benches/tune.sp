@@ -40,13 +40,13 @@ setplot const
 let unit_g = {$plot_op}.unit_g
 let damping_g = {$plot_op}.damping_g
 ac lin 1 $&tune_f0 $&tune_f0
-let plate_c = mag(i(vreplica_plate))/(2*pi*tune_f0)/32
+let integrator_c = (mag(i(vreplica_vgn)) + mag(i(vreplica_vgp)))/2/(2*pi*tune_f0)
 let drive = mag(v(inp)-v(inn))/mag(v(sigp)-v(sign))
 set plot_ac=$curplot
 setplot const
-let plate_c = {$plot_ac}.plate_c
+let integrator_c = {$plot_ac}.integrator_c
 let drive = {$plot_ac}.drive
-let ideal_f0 = unit_g/(2*pi*16*plate_c)
+let ideal_f0 = unit_g/(2*pi*integrator_c)
 let ideal_q = unit_g/damping_g
 
 * band-pass response at the tuned gates, for the datasheet
@@ -113,6 +113,8 @@ echo gain_bp_ac = $&tune_gain
 let ideal_f0_khz = ideal_f0/1e3
 echo ideal_f0_khz = $&ideal_f0_khz
 echo ideal_q = $&ideal_q
+let integrator_pf = integrator_c*1e12
+echo integrator_c_pf = $&integrator_pf
 echo swing_bp_vpp = $&swing_bp
 echo swing_hp_vpp = $&swing_hp
 echo swing_lp_vpp = $&swing_lp

@@ -9,8 +9,13 @@ vdamping_v2 damping_v2 0 0.59
 vdamping_x damping_x 0 0.6
 vdamping_y damping_y 0 0.6
 xreplica_damping damping_v1 damping_v2 damping_x damping_y xdut.xcore.vtune_i xdut.xcore.vb_i 0 tbq_damping
-vreplica_plate replica_plate 0 dc 0 ac 1
-xreplica_cap replica_plate 0 replica_plate 0 tbq_cint
+* an unpowered integrator of the netlist simulated, extracted where it is drawn, outputs driven in antiphase,
+* so each virtual ground's current gives its capacitor less the crossed coupling, the C that the filter integrates on
+vreplica_outp replica_outp 0 dc 0 ac 1
+vreplica_outn replica_outn 0 dc 0 ac 1 180
+xreplica_integrator 0 0 replica_outp replica_outn replica_outp replica_outn 0 0 0 0 0 0 0 0 0 0 tbq_integrator
+vreplica_vgn xreplica_integrator.vgn 0 0
+vreplica_vgp xreplica_integrator.vgp 0 0
 * threshold at the body bias of the highest cell terminal
 .param vhigh=0.85
 vthreshold_s threshold_s 0 {vhigh}

@@ -1,0 +1,97 @@
+Failure log
+===========
+
+Each design failure met on the way to the present circuit, with its cause and fix, in the
+order in which they were met. The notes on the present design are in ``doc/design_notes.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The op-amps pulled the shared bias lines to VDDA while the bias cell drove them,
+       once the op-amps were to be enabled by RUN and the bias by BIAS_EN.
+     - Each op-amp pulls VBP and VBPC to VDDA when disabled.
+     - The op-amps are enabled with the bias cell by BIAS_EN. RUN only releases the
+       integrating capacitors' shorts.
+   * - The control logic did nothing in any analysis after the first one of a run.
+     - d_cosim starts Icarus once for each ngspice process, and the library does not
+       restart.
+     - The func, wakeup and supply benches run as two ngspice processes
+       (``benches/sequence.py``). The ac tuning search runs first, with BIAS_EN and RUN
+       held high, and the transient with the logic then runs at the VTUNE found.
+   * - The logic counted each clock edge twice.
+     - With in_low below in_high the input bridge passes through the unknown state, and
+       Icarus takes 0 to X to 1 as two edges.
+     - One threshold at VCCD/2 for every input bridge.
+   * - Q was 15.3 at tt with Qd 10.
+     - The integrator op-amp's large input pair and the summer's input network put a pole
+       inside the summer loop.
+     - A summer op-amp of its own (``tbq_opamp_summer``), with a smaller input pair.
+       Q fell to 12.0, and Qd was then set as above.
+   * - The first op-amp sizing gave 31 MHz of unity-gain bandwidth.
+     - The input pair ran in strong inversion at gm/Id 5.7.
+     - Input pair W 540 um, L 3 um.
+   * - The CMFB railed and the output common mode sat at 0.44 V.
+     - The fixed first-stage loads were sized as one finger, not from the bias density.
+     - Loads sized from the VBN unit density.
+   * - VCM reached 0.69 V at ss_hot.
+     - The sheet resistance spread of res_high_po.
+     - The VCM current source is degenerated with res_high_po, so the current tracks the
+       resistor.
+   * - At 1 Vpp the band-pass swing at f0 was 7.5 % short of the ac prediction.
+     - Large-signal change of the cells' conductance, which the high-Q loop magnifies at
+       the peak.
+     - The tune bench rescales the drive once from the first transient's smallest
+       output swing, so the triode margin is taken with every output at or above 1 Vpp.
+   * - Op-amps started by RUN with the capacitors released slammed their outputs to VDDA,
+       where the PMOS input pair is cut off, and held there for several us. Wake-up at
+       ss_cold grew to 124 us.
+     - The first-stage NMOS loads came up at once while the input pair's tail was still
+       low, so the second stage was off and its PMOS sources pulled the outputs up.
+     - Each op-amp takes its bias through local switches, and the NMOS load gate through
+       a weak one (W 0.42 um, L 8 um), which ramps the loads over about 1 us. Wake-up at
+       ss_cold fell to 77 us. The outputs still reach VDDA for a while, in the
+       clean-clone run at tt from 1.7 us after RUN, LP for 3.4 us, as the datasheet's
+       wake-up curve shows.
+   * - Offset samples spread to -76 mV, and sensitivity sums did not add up.
+     - ngspice's gmin and source stepping failed, and its transient fallback runs for only
+       10 us, far less than the biquad's 32 us ring-down, so the operating point was not
+       settled.
+     - Every ac bench starts from a nodeset of a settled typical operating point
+       (``benches/make_nodeset.py``). The first Newton iteration then converges, and a
+       sample that had read 21.3 mV read 3.6 mV, as a 2 ms transient operating point also
+       gave.
+   * - The in-place open-loop gain of the summer read 37 dB at 1 kHz.
+     - Below f0 the biquad's outer loop feeds the op-amp's input too, so v(input)/v(load)
+       exceeds 1 and T/beta is no longer the op-amp's own gain. The outer loop's return
+       ratio is also negative real there.
+     - The loop measurement reads a0 at the lowest frequency with beta at most 1, and
+       seeks the crossover above 1 MHz.
+   * - Three offset samples at ff_hot and two at ss_hot read up to -40.9 mV.
+     - The transient fallback above ran for them despite the nodesets.
+     - The fallback is disabled in every bench, and the common-mode changes below made
+       those samples converge.
+   * - VCM moved from 0.580 to 0.681 V over the corners and had 19.5 mV of sigma.
+     - It came from a current in res_high_po, so it followed the sheet and IREF.
+     - VCM is a res_high_po ratio of the gated cell bias VB_I.
+   * - The CMFB sense devices left saturation by up to 165 mV at ff_hot at full swing.
+     - The CMFB share of the first-stage loads ran at the VBN density, so its gate, the
+       sense devices' drain, sat at 1.33 V.
+     - The CMFB share and its diodes run at low density, which puts that gate at 0.8 to
+       1.0 V.
+   * - The output common modes spread 11 to 18 mV sigma under mismatch, correlated
+       between the outputs.
+     - One small PMOS diode in the bias cell set every op-amp's tail.
+     - Four diode units.
+   * - With the summer's CMFB loads fed from a 2:1 mirror, one tune sample lost its
+       triode margin.
+     - The mirror halved the CMFB's static gain, and the summer's output common mode
+       spread -103 to +90 mV from BP's.
+     - A 1:1 mirror of W 288 um, L 6 um devices.
+   * - No length of res_high_po nulling resistor gave the integrator op-amp its UGB and
+       margins at every corner.
+     - The resistor follows the poly sheet, the second stage's gm does not.
+     - NMOS nulling devices in triode, biased from a replica of the second stage.
