@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_passives_low,ff_hot_passives_high
 
-.PHONY: all build spice benches nodeset typical test unit signoff layout picture model datasheet margins crossings clean
+.PHONY: all build spice benches nodeset typical test unit signoff layout picture model datasheet margins crossings dynamic-range clean
 
 all: typical
 
@@ -39,8 +39,18 @@ doc/tbq_integrator.png: build/layout/tbq_integrator.gds
 nodeset: layout
 	$(PYTHON) benches/make_nodeset.py
 
-typical: build layout
-	$(SIGNOFF) sim signoff/tonebiquad.toml tune thd noise model logic --corner tt --samples 0
+TYPICAL := tune thd noise model logic
+
+# one bench a target, so make -j runs them side by side
+typical: $(addprefix typical-,$(TYPICAL))
+
+typical-%: build layout
+	@mkdir -p build/signoff
+	@echo "$* starts at tt, $$(date +%T)"
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim signoff/tonebiquad.toml $* --corner tt --samples 0 -j 1 --out build/signoff/typical/$* > build/signoff/typical-$*.log 2>&1; \
+	status=$$?; grep -E "^$* tt:|^row " build/signoff/typical-$*.log; \
+	echo "$* ends after $$(( $$(date +%s) - start )) s, exit $$status, log in build/signoff/typical-$*.log"; exit $$status
 
 # the model alone at the ideal parameters
 model:
@@ -49,11 +59,14 @@ model:
 # the datasheet's table and curves from the last sign-off run, which make test leaves in build/
 datasheet: doc/characteristics.rst doc/plot_response.png
 
+# the run's identity on the first line: its commit, any local change, and the day of its figures
 doc/values.csv: build/signoff/tonebiquad/spec/values.csv
-	cp $< $@
+	run="# signoff run signoff/tonebiquad.toml on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with local changes'), $$(date -u -r $< +%F)"; \
+	{ echo "$$run"; cat $<; } > $@
 
-doc/characteristics.rst: doc/values.csv doc/datasheet.py doc/results_table.py signoff/tonebiquad.limits.toml signoff/tonebiquad.toml
+doc/characteristics.rst: doc/values.csv doc/datasheet.py doc/results_table.py signoff/tonebiquad.limits.toml signoff/tonebiquad.toml signoff/pending
 	$(PYTHON) doc/datasheet.py
+	$(PYTHON) doc/results_table.py doc/values.csv signoff/tonebiquad.limits.toml signoff/tonebiquad.toml signoff/pending README.md
 
 doc/plot_response.png: build/signoff/tonebiquad/spec/values.csv doc/plots.py
 	$(PYTHON) doc/plots.py build/signoff/tonebiquad
@@ -79,3 +92,10 @@ crossings: build layout
 	status=$$?; cat build/signoff/crossings/spec/table.md; \
 	$(SIGNOFF) sim benches/design.toml supply --corner ss_cold_high,ff_hot_low --samples 0 --out build/signoff/crossings_supply; \
 	status=$$((status + $$?)); cat build/signoff/crossings_supply/spec/table.md; exit $$status
+
+# the transistors' dynamic range at the four corners, beside the model's
+dynamic-range: build layout
+	$(SIGNOFF) sim benches/design.toml dynamic_range model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/signoff/dynamic_range; \
+	status=$$?; \
+	$(PYTHON) benches/collect.py build/signoff/dynamic_range dynamic_range dr_bp_db bp_vpp_1pct first_output_1pct bp_vpp_first_1pct dr_first_db vn_bp_corrected_uv; \
+	$(PYTHON) benches/collect.py build/signoff/dynamic_range model dr_bp_db; exit $$status

@@ -100,8 +100,66 @@ cell). They put Q at 10.11, 10.32, 9.79 and 9.94 at tt, ss_cold, ss_hot and ff_h
 the middle of 9 to 11, where chains of 19 gave 9.94 at tt but less at ss_hot. The slope
 dQ/dQd of about 1.0 to 1.9 shows how strongly Q depends on the op-amps' loop lag. The
 last three rows ran on the summer's own branch of the design, before the integrator was
-drawn. The clean-clone sign-off run of the joined design, with the integrators extracted,
-gives Q 10.12, 10.30, 10.05 and 9.93.
+drawn. The README's results table gives Q at the four corners with the integrators
+extracted.
+
+Q budget
+--------
+
+Q is set by the cells' conductance ratio and moved by three terms: the cells' and damping
+chains' own reactance, the op-amps' loop phase, and extraction. Each term below is the
+step from the row above it, at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Q
+     - Change
+     - Run
+   * - replica ratio, the ideal Q of the cells' conductances
+     - 9.68
+     -
+     - tune bench figure ideal_q, schematic
+   * - schematic cells and damping chains, ideal op-amps
+     - 8.85
+     - -8.6 %
+     - a scratch copy of the schematic tune deck with each op-amp an ideal voltage-controlled
+       source of gain 1e5 and no pole, search only, not kept in the project
+   * - schematic op-amps
+     - 10.04
+     - +13.5 %
+     - ``signoff sim signoff/tonebiquad.toml tune --corner tt --samples 0 --schematic``
+   * - extracted integrators
+     - 10.12
+     - +0.7 %
+     - the same without ``--schematic``
+
+The cells' and chains' term grows with frequency. In the same scratch run the search's
+first two steps gave Q 9.64 at 15.5 kHz (VTUNE 2.2 V) and 8.23 at 195 kHz (2.95 V), so the
+loss is reactive, as from the damping chains acting as distributed RC lines, whose path
+lags 0.060 rad at f0 in the model bench's summer run. The op-amps' term follows their
+bandwidth. Q was run at the two crossings where the least op-amp UGB is lowest and
+highest, with ``signoff sim benches/design.toml tune stab --corner
+ff_hot_passives_high,fs_cold --samples 0`` on the present netlist, integrators extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least and greatest op-amp UGB
+     - Q
+   * - ff_hot_passives_high (ff, 85 C, 3.6 V, res and cap high)
+     - 34.0 and 77.1 MHz
+     - 10.22
+   * - fs_cold (fs, -40 C, 3.3 V)
+     - 46.8 and 95.3 MHz
+     - 10.08
+
+Between these two ends Q moves by 0.14, 1.4 %, well inside 9 to 11. The ideal op-amps' run
+also tuned at VTUNE 2.5458 V against 2.5502 V with the schematic op-amps, so the op-amps'
+lag lowers f0 by about 1.1 % at a given VTUNE, and the cells and chains raise it by about
+0.3 % over the replica's G/2piC.
 
 Centre gain
 -----------
@@ -112,16 +170,15 @@ of the burst amplitude gave 10.744 at tt against an ac peak of 10.755, and the f
 which the high-Q loop magnifies at the peak. G3 therefore carries one damping cell in
 parallel with its two unit cells (G3 = G (2 + 1/9.69)), which raises the burst gain by
 5 % and puts gain_bp at 10.23, 10.17, 9.98 and 10.09 at tt, ss_cold, ss_hot and ff_hot,
-where ss_hot was 9.23 before (func bench, summer's branch of the design). The clean-clone
-sign-off run of the joined design, with the integrators extracted, gives 10.29, 10.13,
-10.39 and 10.24.
+where ss_hot was 9.23 before (func bench, summer's branch of the design). The README's
+results table gives the gain with the integrators extracted.
 
 Even-order cancellation
 -----------------------
 
 The Czarnul cells' crossed gates cancel the square-law term, which shows in the thd bench
-(1 Vpp differential at LP, 10 kHz) of the clean-clone sign-off run named in the README,
-with the integrators extracted. With nominal devices HD2 lies at -114 to -121 dB, far
+(1 Vpp differential at LP, 10 kHz) of the clean-clone sign-off run on commit 11c519b
+(2026-12-25), with the integrators extracted. With nominal devices HD2 lies at -114 to -121 dB, far
 under HD3, and the distortion is odd order. Mismatch between the four devices of a cell
 brings HD2 back.
 
@@ -145,7 +202,7 @@ brings HD2 back.
      - -113.9 dB
      - -73.0 dB
    * - ff_hot
-     - -72.8 dB
+     - -72.7 dB
      - -118.2 dB
      - -73.1 dB
    * - tt, sample 1
@@ -537,7 +594,8 @@ samples and the other corners were not run at those currents.
      - 62.5 deg
      - 42.2 MHz
 
-The 5.0 uA row comes from the clean-clone sign-off run.
+The 5.0 uA row comes from the clean-clone sign-off run with 50 ns transient steps that
+the other two rows were run with, not from the run in the README's results table.
 
 Crossings
 ---------
@@ -655,6 +713,57 @@ says, and i_active at the crossing's own supply.
      - 70.7
      - 34.0
      - not run
+
+Capacitor extraction
+--------------------
+
+The drawn integrator's capacitance is larger in extraction than the kit model of its
+devices gives. An unpowered integrator in the tune bench, with its outputs driven in
+antiphase and its virtual grounds held, reads 21.13 pF a side extracted against 20.22 pF
+on the schematic at tt (``benches/common/replica.spice``), 4.5 % more. Sixteen units of
+55.3 fF, 0.885 pF, make up 4.4 % of it, and the wiring the rest.
+
+Four cap_mim_m3_1 units of 15, 20, 25 and 30 um, each drawn alone by the kit's generator
+and extracted by Magic with no threshold on coupling capacitance, carried 20.56, 35.84,
+55.32 and 78.99 fF between their plates beside the device itself. A least-squares fit to
+the metal4 area and perimeter of each top-plate node, as the extraction reports them,
+gives 84.03 aF/um2 and 44.9 aF/um with residuals under 0.1 aF. The first is exactly the
+tech file's metal4-over-metal3 overlap. The tech file orders the MIM plane after every
+metal plane, so in extraction the top plate does not shield the metal4 strap from the
+metal3 bottom plate, while in silicon the top plate lies between them at the strap's
+potential. This confirms the cause named in Scripted layout with Magic on this kit
+(section MIM capacitance in extraction): the term is an artefact of the extraction, and
+silicon does not have it.
+
+Its effect on the filter as simulated, at tt, from ``signoff sim signoff/tonebiquad.toml
+tune --corner tt --samples 0`` with and without ``--schematic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic integrators
+     - Extracted integrators
+   * - C a side, from the replica
+     - 20.22 pF
+     - 21.13 pF
+   * - tuned VTUNE
+     - 2.5502 V
+     - 2.5693 V
+   * - Q
+     - 10.04
+     - 10.12
+   * - ideal f0 at the tuned VTUNE, replica G over replica C
+     - 100.82 kHz
+     - 100.82 kHz
+
+At a fixed VTUNE the extracted filter runs 4.3 % slow, and the search pays it back with
+19 mV more VTUNE. Since the ideal biquad takes C from the netlist simulated, the 0.8 %
+between the tuned and the ideal f0 is the same in both columns. It is the op-amps' lag
+less the cells' own term (see Q budget). A capacitor ratio drawn from the same unit with the same strap carries the
+term in both of its parts and keeps its value in extraction, which follows from the fit
+above and was not simulated. A drawn array against a schematic one would be 4.4 % off.
+Nothing in the design was changed for the term, and the sign-off's figures carry it.
 
 Noise
 -----
@@ -795,8 +904,10 @@ the transistors' at tt, ss_cold, ss_hot and ff_hot, and the dynamic range was 68
 Logic and flow
 --------------
 
-``tests/logic/tonebiquad_bench.sv`` runs the control logic with the model at the ideal
-parameters of ``tests/cases/logic_model.params`` through the power-down release, the
+``tests/logic/tonebiquad_bench.sv`` runs the control logic with its own parameter
+defaults, checks the edges of bias_en, run and ready against the datasheet's counts (2, 10
+and 74 clock edges after the release of pd), and runs the model at the ideal parameters of
+``tests/cases/logic_model.params``, through the power-down release, the
 model's BP amplitude after ready, pd with the clock stopped, a pd pulse shorter than a
 clock period, pd during N1 and rst_n low. ``tests/logic/tonebiquad_reset.sv`` fails on any
 unknown output after power-on, after every rst_n or pd assertion and with the clock stopped.
@@ -808,7 +919,7 @@ always_comb, which acts at time 0.
 ss_100C_1v60 and ff_n40C_1v95 Liberty, a 1 MHz clock and a 5 % derate, and reads the
 slack at each corner with that corner alone loaded. The leakage at ss_100C_1v60 is listed
 beside i_pd, since the logic is on VCCD and no bench of the filter measures it. In the
-clean-clone sign-off run the slack was 0.60 ns at the slow corner (removal from rst_n) and
+clean-clone sign-off run on commit 11c519b (2026-12-25) the slack was 0.60 ns at the slow corner (removal from rst_n) and
 0.20 ns at the fast one (hold into bias_en), with no routing or antenna violation, and the
 leakage 233.5 nA at 1.60 V. The flow added hold buffers on pd and rst_n, whose minimum input
 delay the constraints set at 0.

@@ -25,22 +25,24 @@ stand on the pending list in ``signoff/pending``.
      - VB lowered to 2.15 V from the replica threshold and the unit sized for about
        0.4 V of tuning overdrive at tt, so R is 3.0 to 4.2. Q is set at tt by the
        damping cell's series count.
-     - tune bench rows q and q_mismatch at every corner, stab bench row ugb
+     - tune bench row q at every corner and row q_mismatch at tt alone (10 samples), stab
+       bench row ugb
    * - R2
      - At DC each integrator forces its input to R times its op-amp offset, so the
        low-pass offset is about 21 sigma(Vos) at R 6.3, over 60 mV at 3 sigma.
      - blocks offset
      - Large PMOS input pairs and strong-inversion NMOS loads. In a gain-of-one bench of
        ten samples, a scratch deck not kept in the project, the integrator op-amp gave 0.39 mV and the summer op-amp 0.62 mV before
-       its pair was doubled, against the 0.25 mV budget, so the row stands pending after
-       three recorded attempts.
-     - offset bench, 30 mismatch samples, pending
+       its pair was doubled, against the 0.25 mV budget. The budget was missed, and the
+       row was met only after the summer's pair was enlarged again (C1).
+     - offset bench, 30 mismatch samples at tt, row offset
    * - R3
      - The cell load R G per side cuts the second stage's gain, and a low A0 costs each
        integrator about R/A0 of its Q.
      - erodes q
      - Open-loop gain of at least 70 dB into the in-place load.
-     - stab bench figure a0_db for each op-amp, tune bench row q
+     - stab bench figures a0_db and a0_dc_*_db for each op-amp, which no row judges, and
+       tune bench row q, which judges the Q that the gain costs
    * - R4
      - The input cell loads each input pin with about 1/(R G3), so gain measured from
        the source behind 1 kohm reads about 9 % low.
@@ -61,7 +63,8 @@ stand on the pending list in ``signoff/pending``.
      - blocks i_pd in use
      - The bias cell opens VTUNE and VB when disabled and pulls the internal gate nets
        to VSSA. The supply bench prints the INP, INN, VTUNE and VB pin currents.
-     - supply bench figure i_pins_pd_na, row i_pd
+     - supply bench figure i_pins_pd_na, which no row judges, and row i_pd, which counts
+       VDDA, IREF and VCCD but not the pin currents
    * - R7
      - A synchronous power-down entry leaves the filter on when the clock stops as pd
        rises.
@@ -97,8 +100,10 @@ stand on the pending list in ``signoff/pending``.
      - Wake-up is N1 plus the ring-down from the shorted capacitors to the offset state,
        79 us at Q 11 with 15 mV of offset.
      - erodes wakeup
-     - LP offset budget 10 mV at 3 sigma, wake-up budget 60 us at tt.
-     - wakeup bench row wakeup
+     - LP offset budget 10 mV at 3 sigma, wake-up budget 60 us at tt. Both budgets were
+       missed: the offset bound is 13.1 mV at 3 sigma and the wake-up 74 to 80 us, which
+       meet their rows of 15 mV and 100 us.
+     - wakeup bench row wakeup, offset bench row offset
    * - S1
      - The wake-up bench has no mismatch and zero input, so a symmetrical filter never
        rings down differentially, and a long N1 could pass while a real part with
@@ -136,7 +141,8 @@ stand on the pending list in ``signoff/pending``.
        fallback, so a failed operating point stops the bench. On the first circuit the
        three ff_hot samples that fell back now stop, and on the present circuit they
        converge.
-     - ``tests/test_nodeset.py``, the ff_hot samples in the design notes
+     - ``tests/test_nodeset.py`` for the nodesets, and for the fallback a table of the
+       ff_hot samples in the design notes, from one run, with no test
    * - C3
      - VCM moved with the reference current and the poly sheet, 0.580 to 0.681 V over the
        corners, with 19.5 mV of sigma under mismatch.

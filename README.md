@@ -43,32 +43,8 @@ table is printed by `python3 doc/results_table.py build/signoff/tonebiquad/spec/
 signoff/tonebiquad.limits.toml signoff/tonebiquad.toml` from that run. Rows with samples
 hold the worst sample, and the offset row holds the bound of mean +- 3 sigma.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
-|---|---|---|---|---|---|---|
-| f0_tuned | <= 1 % | 0.04184 | 0.02759 | 0.03155 | 0.04506 | extracted tbq_integrator |
-| vtune_max | <= 2.9 V | 2.569 | 2.45 | 2.825 | 2.662 | extracted tbq_integrator |
-| triode | >= 0 mV | 183 | 75.03 | 237.6 | 277.6 | extracted tbq_integrator |
-| q | >= 9 and <= 11 | 10.12 | 10.3 | 10.05 | 9.932 | extracted tbq_integrator |
-| q_mismatch | >= 9 and <= 11 | 10.04 to 10.12 (10 samples) |  |  |  | extracted tbq_integrator |
-| thd | <= -50 dB | -72.29 | -69.12 | -72.67 | -72.72 | extracted tbq_integrator |
-| thd_mismatch | <= -50 dB | -74.15 to -61.82 (10 samples) |  |  |  | extracted tbq_integrator |
-| offset | >= -15 and <= 15 mV | -12.87 to 13.11 (3sigma of 30 samples) |  |  |  | extracted tbq_integrator |
-| wakeup | <= 100 us | 79.45 | 77.82 | 78.83 | 74.15 | extracted tbq_integrator |
-| i_pd | <= 500 nA | 2.777 (temp=85 vdd=3.6) | 2.126 (temp=85 vdd=3.6) | 2.126 (temp=85 vdd=3.6) | 4.248 (temp=85 vdd=3.6) | extracted tbq_integrator |
-| i_active | <= 5.6 mA | 4.812 |  |  |  | extracted tbq_integrator |
-| pm_dm | >= 45 deg | 63.07 to 66.01 | 67.39 to 71.43 | 61.62 to 67.72 | 55.3 to 60.4 | extracted tbq_integrator |
-| pm_cm | >= 45 deg | 69.21 to 72.8 | 65.06 to 75.84 | 71.25 to 74.08 | 62.63 to 69.84 | extracted tbq_integrator |
-| ugb | >= 30 MHz | 39.51 to 82.09 | 46.94 to 98.51 | 37.15 to 77.55 | 36.22 to 71.63 | extracted tbq_integrator |
-| function_tt | >= 9 and <= 11 | 10.3 |  |  |  | extracted tbq_integrator |
-| function | >= 9 and <= 11 | 10.3 | 10.13 | 10.4 | 10.25 | extracted tbq_integrator |
-| model_f0 | <= 2 % | 0.2272 | 0.1644 | 0.324 | 0.2783 | model, from the extracted tbq_integrator |
-| logic_bench | <= 0 | 0 |  |  |  | RTL and model |
-| logic_reset | <= 0 | 0 |  |  |  | RTL and model |
-| flow_slack_slow | >= 0 ns | 0.5995 |  |  |  | routed logic |
-| flow_slack_fast | >= 0 ns | 0.202 |  |  |  | routed logic |
-| flow_violations | <= 0 | 0 |  |  |  | routed logic |
-| psrr | >= 40 dB | 61.22 to 63 (10 samples) |  |  |  | extracted tbq_integrator |
-| dynamic_range | >= 70 dB | 68.41 | 68.83 | 69.62 | 67.66 | model, from the extracted tbq_integrator |
+<!-- results table, written by make datasheet from doc/values.csv with doc/results_table.py -->
+<!-- end of the results table -->
 
 Every row is met at every corner, except the stretch row dynamic_range, 67.7 to 69.6 dB
 against 70 dB, which gates nothing. The PSRR and dynamic range rows are stretch rows. The
