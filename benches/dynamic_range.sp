@@ -31,7 +31,7 @@ setplot const
 let drive = {$plot_ac}.drive
 echo range_f0_hz = $&tune_f0
 
-* band-pass targets from 0.8 to 2.6 Vpp in steps of 22 %, seven runs
+* band-pass targets from 0.8 to 4.4 Vpp in steps of 33 % as the ac gain gives them, seven runs, which the cells compress to about 2.5 Vpp at the top
 let level = 0
 let target = 0.8
 while level < 7
@@ -47,7 +47,7 @@ while level < 7
   setplot const
   echo range level $&level target $&target Vpp
   let level = level + 1
-  let target = target*1.22
+  let target = target*1.33
 end
 .endc
 .end

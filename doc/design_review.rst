@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed against the specification before design work began, and the
 findings below were fixed in the architecture. A second reading of the plan added the
-cases S1 and S2, a review of the first whole circuit added C1 to C8, and a review of the
-plan for corners and layout added P1 to P4. Each row names the failing case, how badly it hurts, what was done, and
+cases S1 and S2, a review of the first whole circuit added C1 to C8, a review of the
+plan for corners and layout added P1 to P4, a review of the complete filter added D1 to
+D13, and a review of the plan for dynamic range, the model and the tuning loop added T1 to
+T5. Each row names the failing case, how badly it hurts, what was done, and
 the bench or test that covers it now. Rows whose cover comes with a later part of the work
 stand on the pending list in ``signoff/pending``.
 
@@ -220,3 +222,124 @@ stand on the pending list in ``signoff/pending``.
        noise part last. A failed noise check or noise run prints a plain note and no
        dr_bp_db, and f0_err_pct stands.
      - model bench rows model_f0 and dynamic_range, ``tests/test_noise.py``
+   * - D1
+     - The tuned f0 sat 5 % under the ideal G/2piC, and the benches' ideal biquad took the
+       schematic C while the filter ran on the extracted one, with 55 fF a unit more than
+       the kit model of each 25 um MIM unit.
+     - the ideal comparison off by 5 %, a later capacitor ratio off by an unsettled term
+     - The term was settled on four lone units: it is the metal4 strap over the bottom plate,
+       which the tech file's plane order leaves unshielded in extraction, and silicon does
+       not have it. The ideal biquad now takes C from an unpowered integrator of the
+       netlist simulated. Nothing in the design was changed for the term.
+     - tune bench figures ideal_f0_khz and integrator_c_pf, noise bench figure
+       vn_bp_ideal_uv, which no row judges; the runs in the design notes (Capacitor
+       extraction)
+   * - D2
+     - Q lands near 10 because two terms of about 10 % cancel, and Q follows the op-amps'
+       bandwidth, which spans 34 to 98 MHz.
+     - Q at the bandwidth extremes unknown
+     - The Q budget is written down from runs at tt, and Q was run at the two crossings of
+       lowest and highest op-amp bandwidth: 10.22 and 10.08.
+     - tune bench row q at the four corners; the crossing runs in the design notes (Q
+       budget), once, outside CI
+   * - D3
+     - PSRR is 62 dB with no mismatch, set by EN beside vgn in the drawn integrator, and
+       the bench ran only with mismatch, so the systematic path looked like spread.
+     - a layout fault on the highest-impedance node
+     - A nominal PSRR row beside the mismatch row. The layout fix comes with the redrawn
+       integrator and is not made here.
+     - psrr bench, project row psrr_nominal at tt (at least 40 dB) and the specification's
+       row psrr
+   * - D4
+     - The capacitor array's trunks rise on one side, so vgn and vgp and the crossed output
+       couplings differ by 30 to 40 %, and the Czarnul quad has no dummies.
+     - erodes Q, HD2 and offset matching
+     - Not fixed yet. It comes with the redrawn integrator.
+     - none yet
+   * - D5
+     - At every wake-up both integrators' outputs reached VDDA for 1 to 3.5 us after RUN, and
+       no bench looked.
+     - a latch on every start
+     - START_FIX
+     - START_COVER
+   * - D6
+     - The 74 to 80 us wake-up is the Q 10 ring-down of the bench's offset case.
+     - little margin for a tuning loop's acquisition
+     - Not fixed yet. A shorter N1 and Q spoiled for the first 15 us come with the resized
+       filter.
+     - wakeup bench row wakeup
+   * - D7
+     - The noise bench integrated at 20 points a decade, 0.27 dB low for the filter and
+       0.93 dB low for the ideal biquad.
+     - DR and the ideal comparison biased
+     - 100 points a decade for both.
+     - noise bench and the model bench's noise part
+   * - D8
+     - With the summer's LP cell missing, model_f0 still passed and the model's DR read a
+       met 70.4 dB.
+     - the specification's model fault not built
+     - MODEL_Q_FIX
+     - MODEL_Q_COVER
+   * - D9
+     - The model's wake-up was 18 to 20 us against the transistors' 78 to 80 us.
+     - a model figure 4 times off
+     - MODEL_WAKE_FIX
+     - MODEL_WAKE_COVER
+   * - D10
+     - The model's HD2 was always about 0 and its HD3 -60.4 dB against the transistors'
+       -72.6 dB.
+     - THD and DR from the model not the circuit's
+     - MODEL_THD_FIX
+     - MODEL_THD_COVER
+   * - D11
+     - The model's offset came from the whole filter and was always 0 with no mismatch.
+     - the offset parameter not from a block
+     - MODEL_OFFSET_FIX
+     - MODEL_OFFSET_COVER
+   * - D12
+     - The logic bench overrode N1 and N2, so the RTL's own defaults were never checked.
+     - a slip in the delivered RTL passes
+     - The bench runs the RTL's defaults and checks bias_en, run and ready at 2, 10 and 74
+       clock edges after the release, the datasheet's counts. N2 set to 16 in a scratch
+       copy of the RTL gave 5 failures.
+     - logic bench row logic_bench
+   * - D13
+     - The transistors' dynamic range is 68.4 to 70.3 dB, and HP clips against VSSA
+       before BP reaches 1 % THD.
+     - the stretch row has no margin
+     - Not fixed yet. C 50 pF a side with wider cells and a summer CMFB linear at full
+       swing come with the resized filter. The transistors' figure is measured by a level
+       sweep beside the model's.
+     - ``make dynamic-range``, outside CI, and the model bench's stretch row dynamic_range
+   * - T1
+     - A tuning loop whose error stage integrates with no reset rings at 1.2 % of f0 for
+       400 us.
+     - the loop's f0 row fails
+     - The error stage is dumped after every update, so the VTUNE driver is the only
+       integrator.
+     - pending: the tuning loop is not built, rows f0_loop and pm_loop
+   * - T2
+     - An empty hold capacitor starts VTUNE under VB, where the summer's G6 loop latches.
+     - wake-up with the loop fails
+     - The hold is preset above VB_I at every BIAS_EN and clamped, and joined to the gates
+       only once settled.
+     - pending: the tuning loop is not built
+   * - T3
+     - A clock that stops while UPDATE is high, a TUNE_EXT toggle or PD during an update
+       leaves VTUNE unbounded with READY high.
+     - f0 silently wrong
+     - UPDATE is a one-shot, a clock-loss detector holds the error stage in reset, pd
+       clears update first and TUNE_EXT is sampled only at the release of PD.
+     - pending: the tuning loop is not built
+   * - T4
+     - Damping chains 2.5 times shorter of the wider unit give Qd 3.7.
+     - Q and gain rows fail
+     - Chains of 18 and 21 of the wider unit, and a 110 pF gate load budgeted for the
+       VTUNE driver.
+     - pending: the resized filter and the tuning loop are not built
+   * - T5
+     - The loop's transients would add 8 minutes to CI.
+     - the 30-minute aim missed
+     - The wakeup, func and supply benches run with the loop acquiring, and the loop's rows
+       come from one short bench.
+     - pending: the tuning loop is not built
