@@ -31,7 +31,7 @@ setplot const
 let drive = {$plot_ac}.drive
 echo range_f0_hz = $&tune_f0
 
-* band-pass targets from 0.8 to 4.4 Vpp in steps of 33 % as the ac gain gives them, seven runs, which the cells compress to about 2.5 Vpp at the top
+* targets of 0.8 to 4.4 Vpp by the ac gain, which the cells compress to about 2.5 Vpp at BP
 let level = 0
 let target = 0.8
 while level < 7
