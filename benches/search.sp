@@ -31,6 +31,7 @@ let lp_offset = v(lpp) - v(lpn)
 set plot_op=$curplot
 setplot const
 let lp_offset = {$plot_op}.lp_offset
+echo tuned_converged = $&tune_converged
 echo tuned_vtune = $&tune_vtune
 echo tuned_f0_err_pct = $&tune_f0_error_percent
 echo tuned_f0_hz = $&tune_f0

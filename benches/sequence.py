@@ -103,7 +103,18 @@ def figure(text, name):
     values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
     if len(values) != 1:
         raise BenchError(f"{name} was printed {len(values)} times")
-    return float(values[0])
+    try:
+        return float(values[0])
+    except ValueError:
+        raise BenchError(f"{name} = {values[0]} is not a number") from None
+
+
+def tuned(text):
+    """The VTUNE that the search deck found, after checking that it printed a converged search."""
+    converged = figure(text, "tuned_converged")
+    if converged != 1:
+        raise BenchError(f"the tuning search did not converge (tuned_converged = {converged:g})")
+    return figure(text, "tuned_vtune")
 
 
 def run_high():
@@ -138,7 +149,7 @@ def supply(vtune):
 
 
 def main(bench):
-    vtune = figure(simulate("search", "search.sp", {}), "tuned_vtune")
+    vtune = tuned(simulate("search", "search.sp", {}))
     if bench == "wakeup":
         # zero input, then a differential input that leaves about 15 mV at low-pass behind the summer's input load
         simulate("wakeup_zero", "wakeup.sp", {"vtune": vtune, "offset": 0})

@@ -25,9 +25,6 @@ if tune_gain <= 0
   echo error: the tuning search found no band-pass peak
   quit 1
 end
-if tune_converged = 0
-  echo tuning search did not converge, figures at its last point
-end
 
 * ideal biquad from the replicas at the tuned gates
 alterparam vtune=$&tune_vtune

@@ -124,7 +124,7 @@ class TuneTest(unittest.TestCase):
                 code, output = ngspice(khn_deck(low=low, high=high), folder)
                 self.assertNotEqual(code, 0)
                 self.assertIn(reason, output)
-                self.assertIn("Error: tune search failed", output)
+                self.assertIn("error: the tuning search did not converge", output)
                 self.assertIsNone(tuned(output))
                 self.assertFalse((Path(folder) / "khn_lp.txt").exists())
 
@@ -134,7 +134,8 @@ class TuneTest(unittest.TestCase):
             code, output = ngspice(khn_deck(g="'k*0.4*(vtune > 2.6 ? 1.1 : 0.99)'"), folder)
         self.assertNotEqual(code, 0)
         self.assertIn("no convergence within the step limit", output)
-        self.assertEqual(len(re.findall(r"^tune pass ", output, re.M)), 10)
+        self.assertIn("error: the tuning search did not converge", output)
+        self.assertEqual(len(re.findall(r"^tune pass ", output, re.M)), 9)
 
     def test_lowpass_transient(self):
         for ratio4, ratio5, ratio6 in ((0.1, 1, 1), (0.125, 2, 0.5)):

@@ -34,5 +34,22 @@ class DrawnCellTest(unittest.TestCase):
         self.assertIn(".subckt tbq_integrator", lines.lower())
 
 
+class SearchTest(unittest.TestCase):
+    def test_converged_search_gives_its_vtune(self):
+        text = "tune pass 1 vtune 2.56936 V\ntuned_converged = 1\ntuned_vtune = 2.56936\n"
+        self.assertEqual(sequence.tuned(text), 2.56936)
+
+    def test_search_that_did_not_converge_fails(self):
+        text = "tuned_converged = 0\ntuned_vtune = 2.95\n"
+        with self.assertRaisesRegex(sequence.BenchError, "did not converge"):
+            sequence.tuned(text)
+
+    def test_missing_or_garbled_convergence_fails(self):
+        for text in ("tuned_vtune = 2.56936\n", "tuned_converged = 1\ntuned_converged = 1\ntuned_vtune = 2.56936\n",
+                     "tuned_converged = yes\ntuned_vtune = 2.56936\n", "tuned_converged = 1\n"):
+            with self.assertRaises(sequence.BenchError):
+                sequence.tuned(text)
+
+
 if __name__ == "__main__":
     unittest.main()
