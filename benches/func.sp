@@ -11,7 +11,7 @@ vreset rst_n 0 pwl(0 0 1u 0 1.005u {vccd})
 vdown pd 0 pwl(0 {vccd} 5u {vccd} 5.005u 0)
 xcontrol clock pd rst_n bias_en run ready vccd 0 tbq_bench_control
 
-* burst of 30 cycles from 120 us, 0.1 Vpp differential at the source
+* burst of 24 cycles from 120 us, 0.1 Vpp differential at the source
 vsigp sigp 0 dc 0.6 sin(0.6 0.025 {tone} 120u)
 vsign sign 0 dc 0.6 sin(0.6 -0.025 {tone} 120u)
 
@@ -20,13 +20,14 @@ set num_threads=1
 * a failed operating point stops the run, where ngspice would take a 10 us transient for one
 optran 1 1 1 0 10u 0
 save inp inn bpp bpn ready run bias_en
-tran 100n 420u 0 100n
+tran 100n 360u 0 100n
 let ready_at = -1
 meas tran ready_at when v(ready)=0.9 rise=1
 let input_pins = v(inp)-v(inn)
 let band = v(bpp)-v(bpn)
-meas tran input_pp pp input_pins from=320u to=420u
-meas tran band_pp pp band from=320u to=420u
+* four cycles from 200 us into the burst, over six time constants Q/(pi f0)
+meas tran input_pp pp input_pins from=320u to=360u
+meas tran band_pp pp band from=320u to=360u
 if ready_at lt 0
   echo error: ready never rose
   quit 1

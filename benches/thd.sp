@@ -5,8 +5,9 @@ tonebiquad low-pass distortion, 1 Vpp differential at 10 kHz
 xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run tbq_filter
 .include common/nodeset.spice
 .include common/enable.spice
-vsigp sigp 0 dc 0.6 ac 0.5 sin(0.6 {amplitude/2} 10k)
-vsign sign 0 dc 0.6 ac 0.5 180 sin(0.6 {-amplitude/2} 10k)
+* the tone starts at its peak, from an operating point at that input, which rings at f0 ten times less than a start at zero
+vsigp sigp 0 dc 0.6 ac 0.5 sin(0.6 {amplitude/2} 10k 0 0 90)
+vsign sign 0 dc 0.6 ac 0.5 180 sin(0.6 {-amplitude/2} 10k 0 0 90)
 
 .control
 set num_threads=1
@@ -33,8 +34,8 @@ let source_amplitude = 0.5/lowpass_gain
 alterparam amplitude=$&source_amplitude
 reset
 save lpp lpn
-* the first 300 us let the ringing at f0 decay, the last two periods are analysed
-tran 100n 500u 300u 100n
+* the first 150 us let the ringing at f0 decay, the last two periods are analysed
+tran 100n 350u 150u 100n
 wrdata thd.txt v(lpp) v(lpn)
 .endc
 .end

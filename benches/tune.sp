@@ -1,13 +1,16 @@
 tonebiquad tuning, Q and triode margin at full swing
-.param vtune=2.55 vb=2.15 amplitude=0 tone=100k
+.param vtune=2.55 vb=2.15 amplitude=0 tone=100k kick=1
 .include common/cells.spice
 .include common/filter.spice
 xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run tbq_filter
 .include common/nodeset.spice
 .include common/enable.spice
 .include common/replica.spice
-vsigp sigp 0 dc 0.6 ac 0.5 sin(0.6 {amplitude/2} {tone})
-vsign sign 0 dc 0.6 ac 0.5 180 sin(0.6 {-amplitude/2} {tone})
+* the tone starts at kick times its amplitude and falls to it after two periods
+vsigp sigp_tone 0 dc 0.6 ac 0.5 sin(0.6 {kick*amplitude/2} {tone})
+vsign sign_tone 0 dc 0.6 ac 0.5 180 sin(0.6 {-kick*amplitude/2} {tone})
+vkickp sigp sigp_tone sin(0 {(1-kick)*amplitude/2} {tone} {2/tone})
+vkickn sign sign_tone sin(0 {(kick-1)*amplitude/2} {tone} {2/tone})
 
 .control
 set num_threads=1
@@ -53,22 +56,25 @@ wrdata response.txt mag(response) ph(response)
 setplot const
 
 * full swing at f0, 1 Vpp differential at band-pass, rescaled once for the cells' compression
+* a kick to a typical 5 % compression halves the time to settle within 0.1 %, which the cells' slow compression sets
 let source_amplitude = 0.5/(tune_gain*drive)
+let kick = 0.95/(1 - exp(-2*pi/tune_q))
 let swing_pass = 0
 while swing_pass < 2
   alterparam amplitude=$&source_amplitude
   alterparam tone=$&tune_f0
+  alterparam kick=$&kick
   reset
   save inp inn hpp hpn bpp bpn lpp lpn xdut.xcore.vb_i
   + xdut.xcore.xsummer.vgp xdut.xcore.xsummer.vgn xdut.xcore.xband.vgp xdut.xcore.xband.vgn
   + xdut.xcore.xlow.vgp xdut.xcore.xlow.vgn
-  tran 100n 300u 260u 100n
+  tran 100n 180u 160u 100n
   let bp_out = v(bpp)-v(bpn)
   let hp_out = v(hpp)-v(hpn)
   let lp_out = v(lpp)-v(lpn)
-  meas tran swing_bp pp bp_out from=280u to=300u
-  meas tran swing_hp pp hp_out from=280u to=300u
-  meas tran swing_lp pp lp_out from=280u to=300u
+  meas tran swing_bp pp bp_out from=160u to=180u
+  meas tran swing_hp pp hp_out from=160u to=180u
+  meas tran swing_lp pp lp_out from=160u to=180u
   let highest = vecmax(v(hpp))
   let highest = max(highest, vecmax(v(hpn)))
   let highest = max(highest, vecmax(v(bpp)))
