@@ -200,6 +200,22 @@ def threshold(text):
         raise MeasureError(f"{text}: no threshold on its first line") from None
 
 
+# what the tune bench writes in a mismatch sample, which it judges on Q alone
+SKIPPED = "mismatch sample without the full-swing runs"
+
+
+def skipped_triode(waveform, marker):
+    """True when the bench skipped its full-swing runs and said so in the marker file, False when it ran them."""
+    if not marker or not os.path.exists(marker):
+        return False
+    if os.path.exists(waveform):
+        raise MeasureError(f"{waveform} and {marker} are both there; a run either has its full-swing runs or skips them")
+    text = pathlib.Path(marker).read_text(errors="replace").strip()
+    if text != SKIPPED:
+        raise MeasureError(f"{marker}: {text[:60]!r} is not the note of a mismatch sample")
+    return True
+
+
 def triode(time, vectors, threshold):
     """Least gate overdrive over the highest terminal: vectors are the gate, then every terminal."""
     if len(vectors) < 2:
@@ -404,6 +420,7 @@ def main(argv=None):
     parser.add_argument("--window", type=float, default=10e-6, help="settle: final window in s")
     parser.add_argument("--run-high", type=float, default=1.4, help="settle: least RUN level in V over the final window")
     parser.add_argument("--vt", help="triode: replica threshold in V, or a wrdata file of it")
+    parser.add_argument("--skipped", help="triode: the note that a mismatch sample writes in place of its full-swing runs")
     parser.add_argument("--mode", choices=["dm", "cm"], help="loop: differential or common-mode loop")
     parser.add_argument("--above", type=float, default=0.0, help="loop: lowest frequency in Hz for the crossover")
     parser.add_argument("--log", help="noise: the noise deck's log, with its cell noise ratio")
@@ -426,6 +443,9 @@ def main(argv=None):
             working(time, vectors[:6], vectors[6], vectors[7], time[-1] - arguments.window, time[-1], arguments.run_high)
             values, slowest = settle(time, vectors[:6], arguments.release, arguments.window)
             print(f"slowest output: {slowest or 'none'}")
+        elif kind == "triode" and skipped_triode(arguments.files[0], arguments.skipped):
+            print("note: a mismatch sample, judged on Q alone, has no triode margin")
+            values = {}
         elif kind == "triode":
             time, vectors = read_wrdata(arguments.files[0])
             values, terminal, at = triode(time, vectors, threshold(arguments.vt))

@@ -11,6 +11,8 @@ vsigp sigp_tone 0 dc 0.6 ac 0.5 sin(0.6 {kick*amplitude/2} {tone})
 vsign sign_tone 0 dc 0.6 ac 0.5 180 sin(0.6 {-kick*amplitude/2} {tone})
 vkickp sigp sigp_tone sin(0 {(1-kick)*amplitude/2} {tone} {2/tone})
 vkickn sign sign_tone sin(0 {(kick-1)*amplitude/2} {tone} {2/tone})
+* 1 V in a mismatch sample
+vmismatch mismatch 0 {MC_MM_SWITCH}
 
 .control
 set num_threads=1
@@ -35,10 +37,12 @@ reset
 op
 let unit_g = abs(i(vreplica_x) - i(vreplica_y))/0.02
 let damping_g = abs(i(vdamping_x) - i(vdamping_y))/0.02
+let mismatch = v(mismatch)
 set plot_op=$curplot
 setplot const
 let unit_g = {$plot_op}.unit_g
 let damping_g = {$plot_op}.damping_g
+let mismatch = {$plot_op}.mismatch
 ac lin 1 $&tune_f0 $&tune_f0
 let plate_c = mag(i(vreplica_plate))/(2*pi*tune_f0)/32
 let drive = mag(v(inp)-v(inn))/mag(v(sigp)-v(sign))
@@ -54,6 +58,20 @@ ac dec 40 10k 1meg
 let response = (v(bpp)-v(bpn))/(v(inp)-v(inn))
 wrdata response.txt mag(response) ph(response)
 setplot const
+
+echo f0_err_pct = $&tune_f0_error_percent
+echo vtune_v = $&tune_vtune
+echo q = $&tune_q
+echo gain_bp_ac = $&tune_gain
+let ideal_f0_khz = ideal_f0/1e3
+echo ideal_f0_khz = $&ideal_f0_khz
+echo ideal_q = $&ideal_q
+
+* a mismatch sample is judged on Q alone, so it leaves out the full-swing runs and says so to the triode script
+if mismatch > 0.5
+  echo mismatch sample without the full-swing runs > full_swing_skipped.txt
+  quit 0
+end
 
 * full swing at f0, 1 Vpp differential at band-pass, rescaled once for the cells' compression
 * a kick to a typical 5 % compression halves the time to settle within 0.1 %, which the cells' slow compression sets
@@ -108,14 +126,6 @@ setplot const
 let threshold = {$plot_threshold}.threshold
 wrdata threshold.txt threshold
 echo vt_replica_v = $&threshold
-
-echo f0_err_pct = $&tune_f0_error_percent
-echo vtune_v = $&tune_vtune
-echo q = $&tune_q
-echo gain_bp_ac = $&tune_gain
-let ideal_f0_khz = ideal_f0/1e3
-echo ideal_f0_khz = $&ideal_f0_khz
-echo ideal_q = $&ideal_q
 echo swing_bp_vpp = $&swing_bp
 echo swing_hp_vpp = $&swing_hp
 echo swing_lp_vpp = $&swing_lp

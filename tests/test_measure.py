@@ -328,6 +328,33 @@ class TriodeTest(unittest.TestCase):
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["triode_mv"], 110, delta=1e-3)
 
+    def test_mismatch_sample_without_full_swing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path, marker = Path(folder) / "triode.txt", Path(folder) / "skipped.txt"
+            # neither the waveform nor the note: the run failed
+            code, figures, error = run_measure("triode", path, "--vt", 1.2, "--skipped", marker)
+            self.assertNotEqual(code, 0)
+            self.assertIn("no such file", error)
+            marker.write_text(measure.SKIPPED + "\n")
+            code, figures, error = run_measure("triode", path, "--vt", 1.2, "--skipped", marker)
+            self.assertEqual(code, 0, error)
+            self.assertEqual(figures, {})
+            # both: the bench wrote its note and ran anyway
+            time = np.arange(1000) * 1e-7
+            write_pairs(path, time, [np.full(1000, 2.2), np.full(1000, 0.6)])
+            code, figures, error = run_measure("triode", path, "--vt", 1.2, "--skipped", marker)
+            self.assertNotEqual(code, 0)
+            self.assertIn("both there", error)
+            marker.unlink()
+            code, figures, error = run_measure("triode", path, "--vt", 1.2, "--skipped", marker)
+            self.assertEqual(code, 0, error)
+            self.assertAlmostEqual(figures["triode_mv"], 400, delta=1e-3)
+            path.unlink()
+            marker.write_text("mismatch sample\n")
+            code, figures, error = run_measure("triode", path, "--vt", 1.2, "--skipped", marker)
+            self.assertNotEqual(code, 0)
+            self.assertIn("not the note", error)
+
 
 def loop_analytic(gain, pole1, pole2):
     frequency = np.logspace(2, 9, 20001)
