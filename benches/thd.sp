@@ -34,8 +34,8 @@ let source_amplitude = 0.5/lowpass_gain
 alterparam amplitude=$&source_amplitude
 reset
 save lpp lpn
-* the first 150 us let the ringing at f0 decay, the last two periods are analysed
-tran 100n 350u 150u 100n
+* the first 150 us let the ringing at f0 decay, the last period is analysed
+tran 100n 250u 150u 100n
 wrdata thd.txt v(lpp) v(lpn)
 .endc
 .end
