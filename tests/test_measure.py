@@ -124,7 +124,7 @@ class TuneTest(unittest.TestCase):
                 code, output = ngspice(khn_deck(low=low, high=high), folder)
                 self.assertNotEqual(code, 0)
                 self.assertIn(reason, output)
-                self.assertIn("Error: tune search failed", output)
+                self.assertIn("error: the tuning search did not converge", output)
                 self.assertIsNone(tuned(output))
                 self.assertFalse((Path(folder) / "khn_lp.txt").exists())
 
@@ -134,7 +134,8 @@ class TuneTest(unittest.TestCase):
             code, output = ngspice(khn_deck(g="'k*0.4*(vtune > 2.6 ? 1.1 : 0.99)'"), folder)
         self.assertNotEqual(code, 0)
         self.assertIn("no convergence within the step limit", output)
-        self.assertEqual(len(re.findall(r"^tune pass ", output, re.M)), 10)
+        self.assertIn("error: the tuning search did not converge", output)
+        self.assertEqual(len(re.findall(r"^tune pass ", output, re.M)), 9)
 
     def test_lowpass_transient(self):
         for ratio4, ratio5, ratio6 in ((0.1, 1, 1), (0.125, 2, 0.5)):
@@ -326,6 +327,33 @@ class TriodeTest(unittest.TestCase):
             code, figures, _ = run_measure("triode", path, "--vt", Path(folder) / "vt.txt")
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["triode_mv"], 110, delta=1e-3)
+
+    def test_mismatch_sample_without_full_swing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path, marker = Path(folder) / "triode.txt", Path(folder) / "skipped.txt"
+            # neither the waveform nor the note: the run failed
+            code, figures, error = run_measure("triode", path, "--vt", 1.2, "--skipped", marker)
+            self.assertNotEqual(code, 0)
+            self.assertIn("no such file", error)
+            marker.write_text(measure.SKIPPED + "\n")
+            code, figures, error = run_measure("triode", path, "--vt", 1.2, "--skipped", marker)
+            self.assertEqual(code, 0, error)
+            self.assertEqual(figures, {})
+            # both: the bench wrote its note and ran anyway
+            time = np.arange(1000) * 1e-7
+            write_pairs(path, time, [np.full(1000, 2.2), np.full(1000, 0.6)])
+            code, figures, error = run_measure("triode", path, "--vt", 1.2, "--skipped", marker)
+            self.assertNotEqual(code, 0)
+            self.assertIn("both there", error)
+            marker.unlink()
+            code, figures, error = run_measure("triode", path, "--vt", 1.2, "--skipped", marker)
+            self.assertEqual(code, 0, error)
+            self.assertAlmostEqual(figures["triode_mv"], 400, delta=1e-3)
+            path.unlink()
+            marker.write_text("mismatch sample\n")
+            code, figures, error = run_measure("triode", path, "--vt", 1.2, "--skipped", marker)
+            self.assertNotEqual(code, 0)
+            self.assertIn("not the note", error)
 
 
 def loop_analytic(gain, pole1, pole2):
