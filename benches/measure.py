@@ -184,6 +184,35 @@ def working(time, outputs, run, vcm, start, stop, run_high):
                                f"{COMMON_WINDOW * 1e3:g} mV; the output is not at its working point")
 
 
+# an output farther than this from VCM has left its working swing on the way to a rail
+SWING_WINDOW = 0.6
+
+
+def bounded(time, outputs, run, vcm, run_high, window=SWING_WINDOW):
+    """Least and greatest output from RUN's rise to the end, failing when one leaves VCM +- window."""
+    if len(outputs) != 6:
+        raise MeasureError(f"{len(outputs)} vectors where hpp hpn bpp bpn lpp lpn are needed")
+    vectors = [*outputs, run, vcm]
+    if any(len(vector) != len(time) for vector in vectors) or not np.all(np.isfinite(vectors)):
+        raise MeasureError("the outputs, RUN and VCM are not finite vectors on the time scale")
+    high = np.nonzero(run >= run_high)[0]
+    if not len(high):
+        raise MeasureError(f"RUN never reaches {run_high:.3g} V; the op-amps never start")
+    after = slice(high[0], None)
+    if len(time[after]) < 2:
+        raise MeasureError("fewer than two points after RUN rises")
+    least, greatest = np.inf, -np.inf
+    for index, name in enumerate(OUTPUTS):
+        for side, signal in (("p", outputs[2 * index]), ("n", outputs[2 * index + 1])):
+            away = signal[after] - vcm[after]
+            worst = int(np.argmax(np.abs(away)))
+            if abs(away[worst]) > window:
+                raise MeasureError(f"{name}{side} reaches {signal[after][worst]:.3g} V at {time[after][worst] * 1e6:.4g} us, "
+                                   f"{away[worst] * 1e3:+.4g} mV from VCM, beyond +-{window * 1e3:g} mV after RUN rises")
+            least, greatest = min(least, signal[after].min()), max(greatest, signal[after].max())
+    return {"output_least_v": least, "output_greatest_v": greatest}
+
+
 def threshold(text):
     """A threshold in volts, or the last number on the first line of a file that holds it."""
     try:
@@ -402,7 +431,7 @@ def main(argv=None):
     parser.add_argument("--harmonics", type=int, default=9, help="thd: highest harmonic")
     parser.add_argument("--release", type=float, help="settle: time in s at which the release reaches the filter")
     parser.add_argument("--window", type=float, default=10e-6, help="settle: final window in s")
-    parser.add_argument("--run-high", type=float, default=1.4, help="settle: least RUN level in V over the final window")
+    parser.add_argument("--run-high", type=float, default=1.4, help="settle: least RUN level in V over the final window, and from which the outputs must stay near VCM")
     parser.add_argument("--vt", help="triode: replica threshold in V, or a wrdata file of it")
     parser.add_argument("--mode", choices=["dm", "cm"], help="loop: differential or common-mode loop")
     parser.add_argument("--above", type=float, default=0.0, help="loop: lowest frequency in Hz for the crossover")
@@ -424,7 +453,9 @@ def main(argv=None):
         elif kind == "settle":
             time, vectors = read_wrdata(arguments.files[0], 8)
             working(time, vectors[:6], vectors[6], vectors[7], time[-1] - arguments.window, time[-1], arguments.run_high)
+            swing = bounded(time, vectors[:6], vectors[6], vectors[7], arguments.run_high)
             values, slowest = settle(time, vectors[:6], arguments.release, arguments.window)
+            values.update(swing)
             print(f"slowest output: {slowest or 'none'}")
         elif kind == "triode":
             time, vectors = read_wrdata(arguments.files[0])

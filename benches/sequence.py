@@ -118,9 +118,11 @@ def settle(name):
     outputs, run, vcm = vectors[:6], vectors[6], vectors[7]
     # the final values are only a wake-up if the filter runs at its working point
     measure.working(time, outputs, run, vcm, time[-1] - 10e-6, time[-1], run_high())
+    # a start that latches an output at a rail and recovers must not pass
+    swing = measure.bounded(time, outputs, run, vcm, run_high())
     values, slowest = measure.settle(time, outputs, 5e-6)
-    print(f"{name}: slowest output {slowest}")
-    return values["t_wake_us"]
+    print(f"{name}: slowest output {slowest}, outputs {swing['output_least_v']:.4g} to {swing['output_greatest_v']:.4g} V after RUN")
+    return values["t_wake_us"], swing
 
 
 def supply(vtune):
@@ -142,12 +144,14 @@ def main(bench):
     if bench == "wakeup":
         # zero input, then a differential input that leaves about 15 mV at low-pass behind the summer's input load
         simulate("wakeup_zero", "wakeup.sp", {"vtune": vtune, "offset": 0})
-        zero = settle("wake_zero")
+        zero, zero_swing = settle("wake_zero")
         simulate("wakeup_offset", "wakeup.sp", {"vtune": vtune, "offset": 0.0167})
-        offset = settle("wake_offset")
+        offset, offset_swing = settle("wake_offset")
         print(f"t_wake_zero_us = {zero:.6g}")
         print(f"t_wake_offset_us = {offset:.6g}")
         print(f"t_wake_us = {max(zero, offset):.6g}")
+        print(f"output_least_v = {min(zero_swing['output_least_v'], offset_swing['output_least_v']):.6g}")
+        print(f"output_greatest_v = {max(zero_swing['output_greatest_v'], offset_swing['output_greatest_v']):.6g}")
     elif bench == "supply":
         supply(vtune)
     elif bench == "func":

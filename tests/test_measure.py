@@ -302,6 +302,83 @@ class WorkingTest(unittest.TestCase):
             self.check(self.vectors, self.run, self.vcm, 400e-6, 410e-6)
 
 
+class BoundedTest(unittest.TestCase):
+    """An output that touches a rail after RUN rises fails the wake-up, even when it recovers."""
+
+    def setUp(self):
+        self.time, self.vectors = ring_down(((3e-6, 5e-6), (4e-6, 10e-6), (5e-6, 20e-6)), ((-0.2, 0.3), (-0.3, 0.5), (-0.25, 0.4)))
+        self.run, self.vcm = running(self.time)
+
+    def latch(self, index, level, start=30e-6, stop=32e-6):
+        latched = [vector.copy() for vector in self.vectors]
+        latched[index][(self.time >= start) & (self.time <= stop)] = level
+        return latched
+
+    def test_inside_passes(self):
+        values = measure.bounded(self.time, self.vectors, self.run, self.vcm, 1.44)
+        # RUN rises 8 us into the ring-down, where lpn is lowest, and lpp peaks at 5 ln(5)/0.75 us
+        since = np.array([8e-6, 5e-6 * math.log(5) / 0.75])
+        common = 0.6 - 0.25 * np.exp(-since / 5e-6)
+        differential = 0.012 + 0.4 * np.exp(-since / 20e-6)
+        self.assertAlmostEqual(values["output_least_v"], common[0] - differential[0] / 2, delta=0.002)
+        self.assertAlmostEqual(values["output_greatest_v"], common[1] + differential[1] / 2, delta=0.002)
+
+    def test_rail_after_run_fails(self):
+        for index, level, name in ((2, 3.3, "bpp"), (5, 3.3, "lpn"), (3, 1.25, "bpn")):
+            with self.assertRaisesRegex(measure.MeasureError, name):
+                measure.bounded(self.time, self.latch(index, level), self.run, self.vcm, 1.44)
+        # the low edge lies at VSSA when VCM is 0.6 V, so the low rail is caught above that
+        with self.assertRaisesRegex(measure.MeasureError, "hpp reaches 0 V"):
+            measure.bounded(self.time, self.latch(0, 0.0), self.run, self.vcm + 0.02, 1.44)
+
+    def test_window_follows_vcm(self):
+        # 1.15 V passes at a VCM of 0.6 V and fails when VCM dips to 0.5 V under it
+        measure.bounded(self.time, self.latch(4, 1.15), self.run, self.vcm, 1.44)
+        dipped = np.where((self.time >= 30e-6) & (self.time <= 32e-6), 0.5, self.vcm)
+        with self.assertRaisesRegex(measure.MeasureError, "lpp"):
+            measure.bounded(self.time, self.latch(4, 1.15), self.run, dipped, 1.44)
+
+    def test_rail_before_run_passes(self):
+        # the clamps hold the outputs at VSSA until RUN, and the shorts may move them before it
+        values = measure.bounded(self.time, self.latch(2, 3.3, 21e-6, 27e-6), self.run, self.vcm, 1.44)
+        self.assertLess(values["output_greatest_v"], 0.7)
+
+    def test_run_never_rises(self):
+        with self.assertRaisesRegex(measure.MeasureError, "RUN never"):
+            measure.bounded(self.time, self.vectors, self.run * 0.5, self.vcm, 1.44)
+
+    def test_garbled(self):
+        broken = [vector.copy() for vector in self.vectors]
+        broken[3][500] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            measure.bounded(self.time, broken, self.run, self.vcm, 1.44)
+        with self.assertRaises(measure.MeasureError):
+            measure.bounded(self.time, self.vectors[:5], self.run, self.vcm, 1.44)
+        with self.assertRaises(measure.MeasureError):
+            measure.bounded(self.time, [vector[:-3] for vector in self.vectors], self.run, self.vcm, 1.44)
+
+    def test_command_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "wake.txt"
+            write_pairs(path, self.time, self.vectors + [self.run, self.vcm])
+            code, figures, _ = run_measure("settle", path, "--release", 20e-6)
+            self.assertEqual(code, 0)
+            self.assertGreater(figures["output_greatest_v"], figures["output_least_v"])
+            write_pairs(path, self.time, self.latch(2, 3.3) + [self.run, self.vcm])
+            code, figures, error = run_measure("settle", path, "--release", 20e-6)
+            self.assertNotEqual(code, 0)
+            self.assertEqual(figures, {})
+            self.assertIn("bpp reaches 3.3 V", error)
+            # a garbled line in an otherwise good record
+            write_pairs(path, self.time, self.vectors + [self.run, self.vcm])
+            lines = path.read_text().split("\n")
+            lines[700] = lines[700].replace("e-", "x-", 1)
+            path.write_text("\n".join(lines))
+            code, figures, error = run_measure("settle", path, "--release", 20e-6)
+            self.assertNotEqual(code, 0)
+            self.assertEqual(figures, {})
+
+
 class TriodeTest(unittest.TestCase):
     def test_worst_terminal(self):
         time = np.arange(1000) * 1e-7
