@@ -11,7 +11,7 @@ proc via {kind x y s} {area [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s
 # band of metal4 buses between the pmos and nmos rows, one a net
 set buses {VDDA source_mid_p source_mid_n tail_mid tail cm_tail_mid_p cm_tail_mid_n cm_tail_p cm_tail_n
   VCM bias_pc bias_p VBPC VBP zero_p zero_n DRIVEP DRIVEN first_p first_n zero_gate cmfb cm_return OUTP OUTN
-  vgp vgn EN EN_B bias_n zero_mid VBN INP INN VTUNE_I VB_I VSSA}
+  vgp vgn EN EN_B RESET bias_n zero_mid VBN INP INN VTUNE_I VB_I VSSA}
 set pitch 1.6
 set band_top [expr {[llength $buses] * $pitch + 1.0}]
 set i 0
@@ -21,7 +21,7 @@ foreach net $buses {
   incr i
 }
 set stubs {}
-set ports {INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA}
+set ports {INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B RESET VDDA VSSA}
 
 # one generated mos, bars for gate and body on metal1 and for the two diffusion sets on metal2
 # w is one finger, a the even stripes, b the odd ones, ext widens every bar beyond the ring
@@ -159,7 +159,6 @@ set right [row 1.5 1 $yp1 bottom 4 {
   {cm_tail_cascode_n pfet 10 0.5 2 bias_pc cm_tail_mid_n cm_tail_n VDDA 3}
   {cm_sense_n pfet 10 2 2 OUTN cm_tail_n cmfb cm_tail_n 3}
   {cm_reference_n pfet 10 2 2 VCM cm_tail_n cm_return cm_tail_n 3}
-  {off_bias_pc pfet 1 0.5 1 EN VDDA bias_pc VDDA 0}
   {pass_bias_pc pfet 2 0.5 1 EN_B VBPC bias_pc VDDA 0}
 }]
 
@@ -202,7 +201,7 @@ set yn3 [expr {min($left, $right) - 3}]
 set left [row -1.5 -1 $yn3 top 2 {
   {cell_1 nfet 4 14 1 VTUNE_I INP vgn VSSA 0}
   {clamp_p nfet 2 0.5 1 EN_B VSSA DRIVEP VSSA 0}
-  {short_p nfet 2 0.5 1 EN_B vgn OUTP VSSA 0}
+  {short_p nfet 2 0.5 1 RESET vgn OUTP VSSA 0}
   {off_first_p nfet 1 0.5 1 EN_B VSSA first_p VSSA 0}
   {pass_bias_p_n nfet 2 0.5 1 EN VBP bias_p VSSA 0}
   {off_cmfb nfet 1 0.5 1 EN_B VSSA cmfb VSSA 0}
@@ -211,10 +210,11 @@ set left [row -1.5 -1 $yn3 top 2 {
 set right [row 1.5 1 $yn3 top 2 {
   {cell_2 nfet 4 14 1 VB_I INP vgp VSSA 0}
   {clamp_n nfet 2 0.5 1 EN_B VSSA DRIVEN VSSA 0}
-  {short_n nfet 2 0.5 1 EN_B vgp OUTN VSSA 0}
+  {short_n nfet 2 0.5 1 RESET vgp OUTN VSSA 0}
   {off_first_n nfet 1 0.5 1 EN_B VSSA first_n VSSA 0}
   {pass_bias_pc_n nfet 2 0.5 1 EN VBPC bias_pc VSSA 0}
   {off_bias_n nfet 1 0.5 1 EN_B VSSA bias_n VSSA 0}
+  {off_bias_pc nfet 1 0.5 1 EN_B VSSA bias_pc VSSA 0}
 }]
 set yn4 [expr {min($left, $right) - 3}]
 row -1.5 -1 $yn4 top 2 {

@@ -68,7 +68,9 @@ xoff_first_p first_p EN_B VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.
 xoff_first_n first_n EN_B VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 xoff_cmfb cmfb EN_B VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 xoff_bias_p bias_p EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
-xoff_bias_pc bias_pc EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
+* cascode gates held at VSSA, so that vbpc starts below vbp at enable. held at VDDA,
+* vbpc lagged, cut off the bias cell's vbp diode and let every output slam to vdda
+xoff_bias_pc bias_pc EN_B VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 * local bias copies, opened when disabled so the shared lines stay with the bias cell
 * gates only, so the switches carry no dc current
 * transmission gates, since vbpc sits near one pmos threshold at ss_cold
@@ -77,8 +79,9 @@ xpass_bias_p_n bias_p EN VBP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16
 xpass_bias_pc bias_pc EN_B VBPC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
 xpass_bias_pc_n bias_pc EN VBPC VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
 * w 0.42 l 8 with the loads' gate capacitance ramps the first-stage loads over about 1 us,
-* so the first stage starts high, the outputs start low and never slam to vdda,
-* where the input pair would be cut off and the op-amp latch
+* so the first stage starts high and the outputs start low, but only while the tail starts
+* with the loads. an output that reaches vdda cuts off the input pair, and the op-amp
+* latches until the cells pull its inputs down
 xpass_bias_n bias_n EN VBN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.2436 as=0.2436 pd=2 ps=2
 xoff_bias_n bias_n EN_B VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16
 .ends tbq_opamp

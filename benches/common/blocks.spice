@@ -20,7 +20,7 @@ xbias iref vtune_pin vb_pin vtune_i vb_i vbp vbpc vbn vcm enable enable_b vdda 0
 * band-pass integrator, loaded by the low-pass integrator's cell, the summer's two damping cells and 5 pF a side
 vband_p band_inp 0 dc 0.6 ac 0.5
 vband_n band_inn 0 dc 0.6 ac 0.5 180
-xband band_inp band_inn band_outp band_outn band_outp band_outn vtune_i vb_i vcm vbp vbpc vbn enable enable_b vdda 0 tbq_integrator
+xband band_inp band_inn band_outp band_outn band_outp band_outn vtune_i vb_i vcm vbp vbpc vbn enable enable_b enable_b vdda 0 tbq_integrator
 vband_x band_x 0 0.6
 vband_y band_y 0 0.6
 xband_next band_outp band_outn band_x band_y vtune_i vb_i 0 tbq_czarnul
@@ -35,7 +35,7 @@ lband_n band_outn xband.vgp 1e6
 * low-pass integrator, loaded by the summer's two G5 cells and 5 pF a side
 vlow_p low_inp 0 dc 0.6 ac 0.5
 vlow_n low_inn 0 dc 0.6 ac 0.5 180
-xlow low_inp low_inn low_outp low_outn low_outp low_outn vtune_i vb_i vcm vbp vbpc vbn enable enable_b vdda 0 tbq_integrator
+xlow low_inp low_inn low_outp low_outn low_outp low_outn vtune_i vb_i vcm vbp vbpc vbn enable enable_b enable_b vdda 0 tbq_integrator
 vlow_x low_x 0 0.6
 vlow_y low_y 0 0.6
 xlow_next_a low_outp low_outn low_x low_y vtune_i vb_i 0 tbq_czarnul
