@@ -13,7 +13,7 @@ xreplica_damping damping_v1 damping_v2 damping_x damping_y xdut.xcore.vtune_i xd
 * so each virtual ground's current gives its capacitor less the crossed coupling, the C that the filter integrates on
 vreplica_outp replica_outp 0 dc 0 ac 1
 vreplica_outn replica_outn 0 dc 0 ac 1 180
-xreplica_integrator 0 0 replica_outp replica_outn replica_outp replica_outn 0 0 0 0 0 0 0 0 0 0 tbq_integrator
+xreplica_integrator 0 0 replica_outp replica_outn replica_outp replica_outn 0 0 0 0 0 0 0 0 0 0 0 tbq_integrator
 vreplica_vgn xreplica_integrator.vgn 0 0
 vreplica_vgp xreplica_integrator.vgp 0 0
 * threshold at the body bias of the highest cell terminal
