@@ -54,7 +54,8 @@ Pins
    * - INP, INN
      - input
      - 0.60 V +- 0.05 V common mode
-     - differential input
+     - differential input, about 12 kohm a side into the summer's cells, so a 1 kohm
+       source loses about 8 % of its signal
    * - HPP, HPN
      - output
      - 0.60 V common mode, 1 Vpp differential
@@ -70,15 +71,15 @@ Pins
    * - VTUNE
      - input
      - VB to 2.9 V
-     - tuning gate of the cells
+     - tuning gate of the cells, opened in power-down
    * - VB
      - input
      - 2.15 V
-     - fixed gate of the cells
+     - fixed gate of the cells, opened in power-down
    * - IREF
      - input
      - 5 uA into the pin
-     - reference current
+     - reference current, opened in power-down
    * - CLK
      - input
      - VCCD logic

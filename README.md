@@ -14,6 +14,11 @@ f0 = (G/C) sqrt(G5/G6), Q = sqrt(G5 G6)/G4 and the band-pass centre gain is G3/G
 cell gives G = K (VTUNE - VB), so VTUNE sets f0 and the W/L ratios of the cells set Q and
 the gains.
 
+`make` builds the logic and the drawn integrator and runs the tune, thd, noise, model and
+logic benches at typical, printing a line as each bench starts and ends (MAKE_TIME).
+`make test` runs the unit tests and then the whole sign-off on each configuration in
+`signoff/`, which is what CI runs (`.ci/run`).
+
 ## Block diagram
 
 ```
@@ -27,47 +32,43 @@ the gains.
  CLK PD RST_N --> tonebiquad_ctrl (VCCD) --BIAS_EN, RUN--> level shifters --> bias, op-amps, switches
 ```
 
-BIAS_EN turns on the bias cell and connects VTUNE and VB to the cells. RUN, N1 clock
-cycles later, turns on the three op-amps and opens the switches across the integrating
-capacitors. In power-down the capacitors are shorted, the op-amp outputs are tied to
-VSSA, the cells' gates are pulled to VSSA and the reference path is open.
+BIAS_EN turns on the bias cell and the three op-amps and connects VTUNE and VB to the
+cells. Until RUN, N1 clock cycles later, each integrator runs as a follower with its
+capacitors shorted, and RUN opens the shorts. In power-down the capacitors are shorted,
+the op-amp outputs are tied to VSSA, the cells' gates are pulled to VSSA and the reference
+path is open.
 
 ## Results
 
-Every row of the specification at every corner of the lock, from the sign-off run of
-`.ci/run` on a clean clone of these sources as they stood before the datasheet was written
-from that run (`signoff run signoff/tonebiquad.toml`). Both integrators run
-as the drawn tbq_integrator, extracted with its capacitances, and the summer, bias, level
-shifters and replicas as schematics with junction areas and estimated wire loads. The
-table is printed by `python3 doc/results_table.py build/signoff/tonebiquad/spec/values.csv
-signoff/tonebiquad.limits.toml signoff/tonebiquad.toml` from that run. Rows with samples
-hold the worst sample, and the offset row holds the bound of mean +- 3 sigma.
+Every row of the specification and the project's own rows at every corner of the lock,
+from the sign-off run named above the table. Both integrators run as the drawn
+tbq_integrator, extracted with its capacitances, and the summer, bias, level shifters and
+replicas as schematics with junction areas and estimated wire loads. The sign-off tool
+labels every row of this models configuration "schematic", since it lists only the leaf
+cells it was given as schematics. The netlist column says which netlist each figure came
+from: the extracted integrator with the schematic blocks around it, the model with its
+parameters from those blocks, the logic alone, or the routed logic. Rows with samples
+hold the worst sample, and the offset row holds the bound of mean +- 3 sigma. A row that
+is not yet built stands as not run, with its reason from `signoff/pending`.
 
 <!-- results table, written by make datasheet from doc/values.csv with doc/results_table.py -->
 <!-- end of the results table -->
 
-Every row is met at every corner, except the stretch row dynamic_range, 67.7 to 69.6 dB
-against 70 dB, which gates nothing. The PSRR and dynamic range rows are stretch rows. The
-model rows come from the model bench, which takes the model's parameters from the blocks
-at each corner, the extracted integrators among them. The logic and flow rows come from one
-run each, with no process corner, and stand in the tt column. The noise bench is not run
-by the sign-off, since no row reads it; the model bench's noise part runs the same deck at
-every corner. Of the rows above, only those of the tune, stab, thd and func benches were
-also run at a reference current of 4.5 and 5.5 uA, at tt, and they hold there (see the
-design notes).
+RESULTS_PROSE
 
 ## Sign-off
 
 The project needs the machine's `signoff` command (`signoff help`), which judges every
 row and check. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
-rows are pending the verdict is SIGNOFF OPEN. `signoff/pending` is empty, and the
-clean-clone run above ended SIGNOFF PASS for both configurations.
+rows are pending the verdict is SIGNOFF OPEN. `signoff/pending` lists every row, cell and
+fault not built or not met yet, with its reason, and `.ci/run` prints it first.
+SIGNOFF_VERDICT
 
 ## Building and testing
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic for d_cosim and the integrator's layout, and simulates the tune, thd, noise, model and logic benches at typical with no mismatch, printing their figures, in about five minutes |
+| `make` | builds the logic for d_cosim and the integrator's layout, and simulates the tune, thd, noise, model and logic benches at typical with no mismatch, one `signoff sim` a bench, printing each bench's start, figures, rows and end with its time; `make -j5` runs them side by side |
 | `make test` | runs the unit tests of the measurements, nodesets, model, logic bench, flow and datasheet, then `signoff run` whole on each configuration in `signoff/` |
 | `make layout` | draws the integrator with `layout/tbq_integrator.tcl` into `build/layout/` |
 | `make picture` | renders `doc/tbq_integrator.png` from that layout with KLayout's Python module |
@@ -75,39 +76,27 @@ clean-clone run above ended SIGNOFF PASS for both configurations.
 | `make nodeset` | solves the benches' nodesets from the netlist that the sign-off simulates (`benches/make_nodeset.py`) |
 | `make benches` | writes the stab bench from `benches/make_stab.py` |
 | `make model` | runs the model at the ideal parameters of `tests/cases/model_ideal.params` and prints its f0, Q, gains, THD points and wake-up time |
-| `make datasheet` | copies the last sign-off run's `values.csv` to `doc/values.csv`, and writes `doc/characteristics.rst` and the datasheet's curves from that run (needs matplotlib) |
+| `make model_offset` | runs the offset and model benches on the same five fixed-seed samples at tt and prints both LP offsets side by side |
+| `make datasheet` | copies the last sign-off run's `values.csv` to `doc/values.csv` with the run's commit and day on its first line, and writes `doc/characteristics.rst`, the README's results table and the datasheet's curves from that run |
 | `make margins` | every op-amp device's least saturation margin and the least triode margin at full swing with VCM at +3 sigma, at the four corners, on the schematic |
 | `make crossings` | the tune, stab and thd benches once at the crossings that the specification's ranges allow and the lock does not hold, and the supply bench at the two crossings of VDDA and VCCD |
+| `make dynamic-range` | the transistors' dynamic range at the four corners by a BP level sweep at f0 over the corrected noise, with the level at which any output first reaches 1 % THD, beside the model's |
 
-The clean-clone run of `.ci/run` behind the table above took 38 minutes on 8 cores, with
-the machine otherwise idle: 25 of them in the sign-off's benches, 10 in its three planted
-faults and 3 in the unit tests and the integrator's configuration. The specification aims
-CI at 30 minutes, and this run misses that aim.
+`make datasheet` works in a clone after `make test` and needs matplotlib for the curves
+(Debian's python3-matplotlib, or `pip install matplotlib`).
+
+CI_TIME
 
 The tools are ngspice 45 with its XSPICE code models and the ivlng bridge, Icarus Verilog
 13, Magic 8.3, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, GNU make and
-the SKY130 kit under `$PDK_ROOT`. `make datasheet` also needs matplotlib. `.ci/run` installs
-what is missing from Debian's packages and then runs `make test`.
+the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs what is missing from Debian's packages
+and then runs `make test`.
 
-## Ports of tbq_filter
+## Pins
 
-| port | kind | level | function |
-|---|---|---|---|
-| VDDA | supply | 3.0 to 3.6 V | analog supply |
-| VSSA | ground | 0 V | analog ground and substrate |
-| VCCD | supply | 1.62 to 1.98 V | supply of the level shifters' input stage |
-| INP, INN | input | 0.60 V +- 0.05 V common mode | differential input, about 12 kohm a side into the summer's cells |
-| HPP, HPN | output | 0.60 V common mode, 1 Vpp differential | high-pass output, 5 pF a side |
-| BPP, BPN | output | as HP | band-pass output, 5 pF a side |
-| LPP, LPN | output | as HP | low-pass output, 5 pF a side |
-| VTUNE | input | VB to 2.9 V | tuning gate of the cells, opened in power-down |
-| VB | input | 2.15 V | fixed gate of the cells, opened in power-down |
-| IREF | input | 5 uA into the pin | reference current, opened in power-down |
-| BIAS_EN | input | VCCD logic | enables the bias cell and the cells' gates |
-| RUN | input | VCCD logic | enables the op-amps and releases the capacitor shorts |
-
-The gain is taken at the input pins, because the summer's cells load a 1 kohm source
-by about 8 % (func bench at tt, 0.0925 Vpp at the pins for 0.1 Vpp at the source).
+The pins of the macro and their levels are listed once, in the datasheet's Pins table
+(`doc/datasheet.rst`). tbq_filter, the filter without its control logic, takes BIAS_EN and
+RUN at VCCD level in place of CLK, PD, RST_N and READY.
 
 ## Control logic
 
@@ -133,42 +122,46 @@ by about 8 % (func bench at tt, 0.0925 Vpp at the pins for 0.1 Vpp at the source
 | `tbq_opamp_summer` | as tbq_opamp | the summer's op-amp, with an input pair of 4800 um2 a side for offset, a res_high_po nulling resistor and a stronger second stage, 2.0 mA at the VBP unit density |
 | `tbq_bias` | IREF VTUNE VB VTUNE_I VB_I VBP VBPC VBN VCM EN EN_B VDDA VSSA | mirrors from IREF, VCM as 7/25 of VB_I from a res_high_po divider, gate switches |
 | `tbq_lvlshift` | A Y YB VCCD VDDA VSSA | VCCD to VDDA cross-coupled level shifter with no static current |
-| `tbq_integrator` | INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA | op-amp, input cell, capacitors and their shorts, drawn in `layout/tbq_integrator.tcl` |
+| `tbq_integrator` | INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B RESET VDDA VSSA | op-amp, input cell, capacitors and their shorts, which RESET closes, drawn in `layout/tbq_integrator.tcl` |
 | `tbq_summer` | INP INN BPP BPN LPP LPN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA | summer op-amp with cells G3 to G6, each doubled, and one damping cell beside G3 |
 | `tbq_core` | the ports of tbq_filter, then DRIVE_HPP DRIVE_HPN DRIVE_BPP DRIVE_BPN DRIVE_LPP DRIVE_LPN | the whole filter with each op-amp's output stage on a pin |
 | `tbq_filter` | see above | tbq_core with each output stage joined to its output |
 
-These ports differ from the architecture's in five places. VBNC is gone from the bias
+These ports differ from the architecture's in six places. VBNC is gone from the bias
 cell, the op-amps, the integrator and the summer, since no load needs an NMOS cascode. tbq_opamp has CMFB sense pins
 of its own, and tbq_integrator and tbq_summer bring the output stage out on DRIVEP and
 DRIVEN, so that the stab bench opens both the differential and the CMFB loop in the
 joint, also once the integrator is extracted. tbq_core carries those joints to its pins
 for the stab bench. tbq_damping and tbq_opamp_summer are cells of their own, since G4 is
-built from series chains and the summer needs a different op-amp. The op-amps are
-enabled by RUN, and the bias by BIAS_EN.
+built from series chains and the summer needs a different op-amp. tbq_integrator has a
+RESET pin of its own for its capacitor shorts, since the op-amps are enabled with the bias
+by BIAS_EN and the shorts are opened later by RUN.
 
 ## Benches
 
 | bench | deck | figures |
 |---|---|---|
-| tune | `benches/tune.sp` | f0_err_pct, vtune_v, q, triode_mv, with the ideal f0 and Q from replica cells |
-| thd | `benches/thd.sp` | thd_db, hd2_db, hd3_db at 1 Vpp differential LP and 10 kHz |
+| tune | `benches/tune.sp` | f0_err_pct, vtune_v, q, triode_mv at 1 Vpp on every output, with the ideal f0 and Q from replica cells and C from an unpowered integrator of the netlist simulated (integrator_c_pf); a mismatch sample is judged on Q alone and leaves out the full-swing runs |
+| thd | `benches/thd.sp` | thd_db, hd2_db, hd3_db at 1 Vpp differential LP and 10 kHz, the tone started at its peak and its last period of 250 us analysed |
 | offset | `benches/offset.sp` | vos_lp_mv, with vcm_v and each output's common mode, and it stops when VCM or an output's common mode is off its working point |
-| wakeup | `benches/wakeup.sp` through `benches/sequence.py` | t_wake_us, the later of zero input and a 16.7 mV differential input that leaves about 15 mV at LP, and it stops unless RUN is high and every output sits at its working common mode at the end |
+| wakeup | `benches/wakeup.sp` through `benches/sequence.py` | t_wake_us, the later of zero input and a 16.7 mV differential input that leaves about 15 mV at LP, and it stops unless RUN is high and every output sits at its working common mode at the end, or when any output leaves VCM +- 0.6 V after RUN rises; output_least_v and output_greatest_v give the range after RUN |
 | supply | `benches/supply.sp` through `benches/sequence.py` | i_active_ma, i_pd_na, i_pins_pd_na, and it stops unless RUN is high and every output sits at its working common mode over the active window |
 | stab | `benches/stab.sp` | pm_dm_deg, pm_cm_deg, ugb_mhz and a0_db for each op-amp, from Tian probe pairs in the output joints, and each op-amp's in-place DC gain a0_dc_summer_db, a0_dc_band_db, a0_dc_low_db |
 | func | `benches/func.sp` through `benches/sequence.py` | gain_bp, in a 30-cycle 100 kHz burst after a wake-up by the logic |
 | psrr | `benches/psrr.sp` | psrr_db, the centre gain over the gain from VDDA to BP at 100 kHz |
-| noise | `benches/noise.sp` | vn_bp_uv, vn_bp_corrected_uv and vn_bp_ideal_uv over 1 to 200 kHz, after cell_noise_ratio and resistor_noise_ratio from a cell and a poly resistor alone, and it fails when the cell's ratio is not a number or lies outside 0.6 to 1.05 |
+| noise | `benches/noise.sp` | vn_bp_uv, vn_bp_corrected_uv and vn_bp_ideal_uv over 1 to 200 kHz at 100 points a decade, the ideal biquad with the C of the netlist simulated, after cell_noise_ratio and resistor_noise_ratio from a cell and a poly resistor alone, and it fails when the cell's ratio is not a number or lies outside 0.6 to 1.05 |
 | model | `benches/model.py` | f0_err_pct of the model against the whole filter at the VTUNE that it finds, from parameters that it takes from the blocks alone (`benches/model_blocks.sp`, `benches/model_start.sp`), then dr_bp_db from the model's 1 % THD point over the corrected noise of `benches/noise.sp` |
 | logic | `benches/logic.py` | failures of the self-checking bench `tests/logic/tonebiquad_bench.sv` around the logic and the model, and unknown_outputs of the reset test `tests/logic/tonebiquad_reset.sv`, in Icarus |
 | flow | `flow/flow.py` | slack_slow_ns, slack_fast_ns, violations and leakage_hot_na of the logic after the stock OpenROAD flow on sky130hd |
 | loop | `benches/loop.sp` | ugb_mhz of the drawn band-pass integrator's op-amp, extracted, in the filter at VTUNE 2.9 V, the heaviest load of the tuning range |
+| dynamic_range | `benches/dynamic_range.py` and `benches/dynamic_range.sp`, in `benches/design.toml` | dr_bp_db, the BP level at 1 % THD (bp_vpp_1pct) over the corrected noise, and first_output_1pct, bp_vpp_first_1pct and dr_first_db for the output that reaches 1 % first, from seven levels at f0 |
 | margins | `benches/margins.py`, in `benches/design.toml` | least_saturation_summer_mv, least_saturation_band_mv, least_saturation_low_mv and triode_raised_mv at full swing with VCM raised by 3 sigma |
 
 Every bench drives the inputs through 1 kohm a side, VTUNE and VB through 10 kohm and
 IREF from a pfet mirror, and loads every output with 5 pF a side. Each finds VTUNE with
-the search in `benches/common/tune.ctl`. The func, wakeup and supply benches run the
+the search in `benches/common/tune.ctl`, which starts at 2.6 V, steps in proportion to
+VTUNE - 2.13 V and then by secant, stops within 0.1 % of f0, and stops its bench with an
+error and no figure when it does not converge. The func, wakeup and supply benches run the
 logic through d_cosim and Icarus, and since d_cosim only acts in the first analysis of an
 ngspice run, `benches/sequence.py` runs the search and the transient as two ngspice runs.
 It stops when a cell that the configuration gives a layout is missing from the bench's
@@ -183,7 +176,8 @@ no longer feeds the op-amp's input, so it is the gain there and not at DC. The D
 place is a0_dc_*_db.
 
 `benches/design.toml` includes the sign-off configuration and adds the crossings of the
-specification's ranges as corners, and the margins bench. Nothing in CI runs it.
+specification's ranges as corners, and the margins and dynamic_range benches. Nothing in CI
+runs it.
 
 ## Layout
 
