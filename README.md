@@ -147,7 +147,7 @@ by BIAS_EN and the shorts are opened later by RUN.
 | wakeup | `benches/wakeup.sp` through `benches/sequence.py` | t_wake_us, the later of zero input and a 16.7 mV differential input that leaves about 15 mV at LP, and it stops unless RUN is high and every output sits at its working common mode at the end, or when any output leaves VCM +- 0.6 V after RUN rises; output_least_v and output_greatest_v give the range after RUN |
 | supply | `benches/supply.sp` through `benches/sequence.py` | i_active_ma, i_pd_na, i_pins_pd_na, and it stops unless RUN is high and every output sits at its working common mode over the active window |
 | stab | `benches/stab.sp` | pm_dm_deg, pm_cm_deg, ugb_mhz and a0_db for each op-amp, from Tian probe pairs in the output joints, and each op-amp's in-place DC gain a0_dc_summer_db, a0_dc_band_db, a0_dc_low_db |
-| func | `benches/func.sp` through `benches/sequence.py` | gain_bp, in a 30-cycle 100 kHz burst after a wake-up by the logic |
+| func | `benches/func.sp` through `benches/sequence.py` | gain_bp, in a 24-cycle 100 kHz burst after a wake-up by the logic, read over its last four cycles |
 | psrr | `benches/psrr.sp` | psrr_db, the centre gain over the gain from VDDA to BP at 100 kHz |
 | noise | `benches/noise.sp` | vn_bp_uv, vn_bp_corrected_uv and vn_bp_ideal_uv over 1 to 200 kHz at 100 points a decade, the ideal biquad with the C of the netlist simulated, after cell_noise_ratio and resistor_noise_ratio from a cell and a poly resistor alone, and it fails when the cell's ratio is not a number or lies outside 0.6 to 1.05 |
 | model | `benches/model.py` | f0_err_pct of the model against the whole filter at the VTUNE that it finds, from parameters that it takes from the blocks alone (`benches/model_blocks.sp`, `benches/model_start.sp`), then dr_bp_db from the model's 1 % THD point over the corrected noise of `benches/noise.sp` |
