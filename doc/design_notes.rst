@@ -549,6 +549,76 @@ diode was enlarged, samples 6 and 28 converged too, but the offset bench stopped
 guard, which refuses a figure from an output more than 50 mV from VCM: their high-pass
 common mode sat 53 and 57 mV under VCM.
 
+Start-up
+--------
+
+BIAS_EN enables the bias cell and the three op-amps together, and RUN, N1 clock cycles
+later, only opens the integrators' capacitor shorts through their RESET pin. Between the
+two each integrator runs as a follower with its capacitors shorted. Each op-amp holds its
+cascode gate at VSSA in power-down (an nfet of W 1 um, L 0.5 um on EN_B), so VBPC starts
+low and rises through the bias cell's diode. The wakeup bench fails when any output
+leaves VCM +- 0.6 V after RUN rises, in either of its cases, and prints the least and
+greatest output after RUN.
+
+The latch that every start showed before (every output at VDDA for 1 to 3.5 us, about
+2 us after RUN) began with charge sharing on the shared bias lines: RUN closed the op-amps'
+local bias switches, whose nodes were held at the rails, onto VBP, VBPC and VBN. VBPC rose
+to 3.14 V and cut off the cascode of the bias cell's VBP diode, the VBP sink then pulled
+VBP to 0.10 V, every PMOS source turned fully on, and the outputs, followed by the virtual
+grounds through the capacitors, cut off the PMOS input pairs and held there. The trials
+that led to the present start are in the failure log. These come from the wakeup bench
+on the merged start-up change, with the integrators extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_wake_us
+     - zero input
+     - 15 mV case
+     - outputs after RUN
+     - outputs before RUN
+   * - tt
+     - 75.19
+     - 9.79
+     - 75.19
+     - 0.570 to 0.610 V
+     - 0.00 to 1.64 V
+   * - ss_cold
+     - 77.29
+     - 11.97
+     - 77.29
+     - 0.546 to 0.611 V
+     - 0.00 to 1.58 V
+   * - ss_hot
+     - 75.17
+     - 14.98
+     - 75.17
+     - 0.489 to 0.609 V
+     - 0.00 to 1.17 V
+   * - ff_hot
+     - 75.07
+     - 9.75
+     - 75.07
+     - 0.571 to 0.609 V
+     - 0.00 to 2.14 V
+
+Before the change the same bench read 79.45 us at tt and 31.41 us with zero input, with
+BP and LP at 3.28 V after RUN, and the new check fails that circuit at tt ("hpp reaches
+2.42 V at 16.31 us"). The zero-input case now settles in 10 to 15 us, since the
+integrators start from VCM with empty capacitors, while the 15 mV case stays the Q 10
+ring-down. VCM stays within 0.589 to 0.607 V after RUN at every corner. Before RUN the
+outputs settle within VCM +- 0.1 V by 11.4 to 13.1 us, except at ss_hot, where the summer's
+output sits at VSSA from 9 to 13.5 us and reaches 0.48 V only 0.5 us before RUN, so
+N1 = 8 leaves no margin there. The start at BIAS_EN also lifts every output to 1.2 to
+2.1 V for about 0.3 us, with the capacitors shorted. The op-amps now draw their current
+8 us earlier in each wake-up. Power-down current rises by about 0.9 nA at ff_hot, since
+each PMOS branch now leaks through one off device instead of two (supply bench, ff_hot,
+5.16 nA against 4.25 nA).
+
+The window's low edge lies at VSSA while VCM is 0.60 V, so an output held at VSSA after
+RUN is caught only by the final common-mode check or when VCM sits above 0.60 V.
+
 Reference current
 -----------------
 

@@ -95,3 +95,48 @@ order in which they were met. The notes on the present design are in ``doc/desig
        margins at every corner.
      - The resistor follows the poly sheet, the second stage's gm does not.
      - NMOS nulling devices in triode, biased from a replica of the second stage.
+   * - At every wake-up, about 2 us after RUN, every output reached VDDA for 1 to 3.5 us.
+       No bench looked, since the wake-up measurement judged only the end of the run.
+     - RUN closed the op-amps' local bias switches, whose nodes were held at the rails,
+       onto the shared bias lines. VBPC rose to 3.14 V and cut off the cascode of the bias
+       cell's VBP diode, the VBP sink pulled VBP to 0.10 V, and the PMOS input pairs, cut
+       off by the outputs through the capacitors, held the latch.
+     - The op-amps start with the bias cell on BIAS_EN, RUN opens the capacitor shorts
+       through the integrator's RESET pin, and each op-amp holds its cascode gate at VSSA
+       in power-down. The wakeup bench fails when an output leaves VCM +- 0.6 V after RUN.
+       This supersedes the earlier row whose op-amps were started by RUN.
+   * - With the op-amps on BIAS_EN alone, every output sat at VDDA from 8.7 to 14.0 us.
+     - VBPC, pulled down from VDDA by 10 uA into every op-amp's cascode gates, lagged VBP,
+       and the same cut-off let VBP fall to 0.08 V.
+     - The cascode gates are held at VSSA in power-down, so VBPC starts low.
+   * - A private diode for the VBP cascode kept VBP up, but the outputs still reached VDDA.
+     - A late VBPC cuts off the op-amps' own cascodes while their loads ramp up.
+     - Not taken.
+   * - The tuning search's operating points took twice as long when VTUNE was changed by
+       alter in place of alterparam and a reset.
+     - Not found.
+     - The search keeps alterparam and a reset.
+   * - A tone kicked to its final swing overshot it by up to 4 % in the tune bench.
+     - The cells' compression settles 30 to 45 us after the swing does.
+     - The kick aims at a typical 5 % compression, and each full-swing pass runs 180 us.
+   * - The tuning search's error line came out cut at its comma.
+     - ngspice's echo drops commas.
+     - The line and the mismatch-sample note are worded without commas.
+   * - The uncrossed-damping fault no longer applied with git apply.
+     - The summer gained its third input cell after the patch was written, and patch took
+       it only with fuzz.
+     - The patch was written again from the present summer.
+   * - The dynamic range sweep stopped on its first run with "the record lasts 39.9 us,
+       less than 4 periods", and then on a 100 ns step over 1/100 of a period.
+     - The tuned f0 lies up to 0.1 % above 100 kHz, so four periods take more than the
+       40 us recorded, and the step must be under 1/100 of that period.
+     - The sweep records 42 us at 80 ns steps.
+   * - The first sweep drove BP at twice its targets, and the second stayed under 1 % THD
+       at its top level.
+     - The source amplitude was taken as peak to peak, and the cells compress BP from
+       2.6 Vpp by the ac gain to 1.9 Vpp.
+     - Half the target a side, and targets from 0.8 to 4.4 Vpp by the ac gain.
+   * - The scratch run of the tune deck with ideal op-amps found no operating point.
+     - The unpowered replica integrator's sources fix both its virtual ground and its
+       output, which an ideal op-amp ties together, so the matrix was singular.
+     - The replica was left out of that scratch run.
