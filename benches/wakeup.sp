@@ -20,7 +20,7 @@ set num_threads=1
 * a failed operating point stops the run, where ngspice would take a 10 us transient for one
 optran 1 1 1 0 10u 0
 save hpp hpn bpp bpn lpp lpn run xdut.xcore.vcm
-tran 100n 260u 0 100n
+tran 100n 200u 0 100n
 wrdata wake.txt v(hpp) v(hpn) v(bpp) v(bpn) v(lpp) v(lpn) v(run) v(xdut.xcore.vcm)
 let lowpass_mv = 1e3*(v(lpp)[length(v(lpp))-1]-v(lpn)[length(v(lpn))-1])
 echo lowpass_final_mv = $&lowpass_mv

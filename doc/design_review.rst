@@ -260,8 +260,14 @@ stand on the pending list in ``signoff/pending``.
      - At every wake-up both integrators' outputs reached VDDA for 1 to 3.5 us after RUN, and
        no bench looked.
      - a latch on every start
-     - START_FIX
-     - START_COVER
+     - The latch began with charge sharing onto the shared bias lines as RUN closed the
+       op-amps' local bias switches, shown with waveforms. The op-amps now start with the
+       bias cell on BIAS_EN, RUN opens the capacitor shorts through the integrator's RESET
+       pin, and each op-amp holds its cascode gate at VSSA in power-down. After RUN the
+       outputs stay within 0.49 to 0.61 V at the four corners. At ss_hot the summer's
+       output reaches VCM only 0.5 us before RUN, so N1 has no margin there.
+     - wakeup bench, which fails when an output leaves VCM +- 0.6 V after RUN, and its
+       tests in ``tests/test_measure.py``; row wakeup at every corner
    * - D6
      - The 74 to 80 us wake-up is the Q 10 ring-down of the bench's offset case.
      - little margin for a tuning loop's acquisition
