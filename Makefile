@@ -57,7 +57,7 @@ model:
 	$(PYTHON) model/run_model.py tests/cases/model_ideal.params --measure f0 thd wake --work build/model
 
 # the datasheet's table and curves from the last sign-off run, which make test leaves in build/
-datasheet: doc/characteristics.rst doc/plot_response.png
+datasheet: doc/characteristics.rst doc/run_figures.rst doc/plot_response.png
 
 # the run's identity on the first line: its commit, any local change, and the day of its figures
 doc/values.csv: build/signoff/tonebiquad/spec/values.csv
@@ -67,6 +67,12 @@ doc/values.csv: build/signoff/tonebiquad/spec/values.csv
 doc/characteristics.rst: doc/values.csv doc/datasheet.py doc/results_table.py signoff/tonebiquad.limits.toml signoff/tonebiquad.toml signoff/pending
 	$(PYTHON) doc/datasheet.py
 	$(PYTHON) doc/results_table.py doc/values.csv signoff/tonebiquad.limits.toml signoff/tonebiquad.toml signoff/pending README.md
+
+doc/figures.csv: doc/values.csv doc/run_figures.py
+	$(PYTHON) doc/run_figures.py collect build/signoff/tonebiquad
+
+doc/run_figures.rst: doc/figures.csv doc/run_figures.py
+	$(PYTHON) doc/run_figures.py
 
 doc/plot_response.png: build/signoff/tonebiquad/spec/values.csv doc/plots.py
 	$(PYTHON) doc/plots.py build/signoff/tonebiquad

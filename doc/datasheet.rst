@@ -144,10 +144,10 @@ the release of PD the sequencer counts CLK rising edges.
    * - Event
      - Clock edges after the PD release
      - At 1 MHz
-   * - BIAS_EN rises, bias cell and cell gates on
+   * - BIAS_EN rises, bias cell, op-amps and cell gates on
      - 2
      - 2 us
-   * - RUN rises, op-amps on and capacitors released
+   * - RUN rises, capacitors released
      - 10
      - 10 us
    * - READY rises
@@ -157,11 +157,17 @@ the release of PD the sequencer counts CLK rising edges.
 The wake-up row counts from the PD release until every output has settled with zero input
 and with a differential input that leaves about 15 mV at LP. In power-down the capacitors
 are shorted, the outputs are pulled to VSSA, the cells' gates are pulled to VSSA and the
-reference path is open. As RUN rises the outputs' common mode rises to VDDA for a few us
-before it settles at 0.6 V, which the comparator and ADC must ignore until READY. READY
-comes 74 us after the release, while the outputs settle to the wake-up row's tolerance in
-74.2 to 79.5 us over the corners, so firmware that needs the settled outputs waits about
-6 us more after READY.
+reference path is open. Between BIAS_EN and RUN the integrators run as followers with
+their capacitors shorted, and the outputs move between VSSA and about 2.1 V, which the
+comparator and ADC must ignore until READY. After RUN every output stays within VCM +-
+0.6 V, and the wakeup bench fails otherwise. READY comes 74 us after the release. The
+outputs settle to the wake-up row's tolerance at the times in the characteristics table,
+so firmware that needs the settled outputs after a wake-up with 15 mV of offset waits for
+the difference after READY. The sign-off run's wake-up figures at each corner are these:
+
+.. include:: run_figures.rst
+   :start-after: .. wakeup
+   :end-before: .. end of wakeup
 
 .. image:: plot_wakeup.png
 
@@ -190,45 +196,26 @@ are taken at the pins. The source must hold the input common mode within 0.60 V 
 Noise and distortion
 --------------------
 
-The band-pass output noise is integrated over 1 to 200 kHz by the noise part of the model
-bench, which runs ``benches/noise.sp`` at each corner of the sign-off run. ngspice's triode
-nfet_g5v0d10v5 reads 0.81 to 0.82 of its thermal noise, so the cells' share, 87 to 89 % of
-the noise power, is corrected by that ratio. The ideal biquad has the same cells and C and
-noiseless op-amps.
+The band-pass output noise is integrated over 1 to 200 kHz at 100 points a decade by the
+noise part of the model bench, which runs ``benches/noise.sp`` at each corner of the
+sign-off run. ngspice's triode nfet_g5v0d10v5 reads less than its thermal noise, so the
+cells' share of the noise power is divided by the measured ratio. The ideal biquad has the
+same cells, the C of the netlist simulated and noiseless op-amps.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure, uVrms
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - BP noise, as simulated
-     - 203.9
-     - 175.1
-     - 188.8
-     - 234.4
-   * - BP noise, cells corrected
-     - 222.8
-     - 192.0
-     - 206.1
-     - 256.0
-   * - ideal biquad
-     - 193.8
-     - 165.3
-     - 180.3
-     - 224.9
+.. include:: run_figures.rst
+   :start-after: .. noise
+   :end-before: .. end of noise
 
 The spectral density below is the simulated one at tt.
 
 .. image:: plot_noise.png
 
 Distortion at large amplitude comes from the model at the parameters that the model bench
-took at tt in the sign-off run, driven at its f0. The model reaches 1 % THD at BP at 1.50
-to 1.77 Vpp over the corners, and -50 dB at 0.84 to 0.99 Vpp, which puts the dynamic range
-at 67.7 to 69.6 dB against the 70 dB stretch row. The low-pass THD at 1 Vpp and 10 kHz on
-the transistors is in the table above.
+took at tt in the sign-off run, driven at its f0, and the model's dynamic range at each
+corner is in the table above (row dynamic_range). On the transistors, ``make
+dynamic-range`` sweeps BP at f0 and gives the level at which BP and each other output
+reach 1 % THD; its last run is in the design notes. The low-pass THD at 1 Vpp and 10 kHz
+on the transistors is in the characteristics table.
 
 .. image:: plot_distortion.png
 
@@ -251,10 +238,10 @@ outputs near their swing limit.
 Layout
 ------
 
-The integrator tbq_integrator is drawn in Magic (``layout/tbq_integrator.tcl``), 140,154
-um2, about 425 by 330 um, with no DRC violation and an LVS match of 88 devices and 16
-ports. Its pins are INP, INN, OUTP, OUTN, DRIVEP, DRIVEN, VTUNE_I, VB_I, VCM, VBP, VBPC,
-VBN, EN, EN_B, VDDA and VSSA, labelled on metal4. The summer, bias cell and level shifters
-are not drawn yet.
+The integrator tbq_integrator is drawn in Magic (``layout/tbq_integrator.tcl``), about
+425 by 330 um. Its pins are INP, INN, OUTP, OUTN, DRIVEP, DRIVEN, VTUNE_I, VB_I, VCM, VBP,
+VBPC, VBN, EN, EN_B, RESET, VDDA and VSSA, labelled on metal4. Its own sign-off
+configuration requires no DRC violation and an LVS match, and runs its loop row on the
+extracted netlist. The summer, bias cell and level shifters are not drawn yet.
 
 .. image:: tbq_integrator.png

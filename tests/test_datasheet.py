@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 import datasheet  # noqa: E402
 import results_table  # noqa: E402
+import run_figures  # noqa: E402
 
 VALUES = ROOT / "doc" / "values.csv"
 LIMITS = ROOT / "signoff" / "tonebiquad.limits.toml"
@@ -31,6 +32,19 @@ class DatasheetTest(unittest.TestCase):
         for name, spec in specs.items():
             if name != "function_tt":
                 self.assertIn(f"   * - {name}\n     - {spec['about']}\n", text)
+
+    def test_run_figures_follow_their_csv(self):
+        text = run_figures.render(ROOT / "doc" / "figures.csv")
+        self.assertEqual(text, (ROOT / "doc" / "run_figures.rst").read_text(), "run make datasheet")
+        self.assertIn(results_table.identity(VALUES), text)
+
+    def test_run_figure_missing_at_a_corner_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            figures = Path(folder) / "figures.csv"
+            lines = (ROOT / "doc" / "figures.csv").read_text().splitlines()
+            figures.write_text("\n".join(line for line in lines if not line.startswith("model,vn_bp_uv,ff_hot,")) + "\n")
+            with self.assertRaises(SystemExit):
+                run_figures.render(figures)
 
     def test_run_is_named(self):
         name = results_table.identity(VALUES)

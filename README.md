@@ -188,15 +188,12 @@ diagonal, and the capacitor array as an 8 x 4 checkerboard of P and N units insi
 of dummies tied to VSSA, with no shield under it. Every connection is a metal3 stub from a
 device's strap to its net's metal4 bus, placed by hand in the script. Every port and every
 net that a bench probes (the virtual grounds vgp and vgn among them) is labelled on metal4
-in the top cell. The figures below come from `signoff run signoff/tbq_integrator.toml` in
-the clean-clone run of `.ci/run`.
-
-| figure | value |
-|---|---|
-| size | 140,154 um2, about 425 by 330 um |
-| DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS, netgen | 88 devices and 16 ports match |
-| loop row, extracted, ugb_mhz at tt, ss_cold, ss_hot, ff_hot | 39.0, 45.8, 37.1 and 36.0 MHz (at least 30) |
+in the top cell. The capacitor shorts take their gates from the RESET bus, and each
+op-amp's cascode-gate pull-down sits at the end of the NMOS switch row.
+`signoff run signoff/tbq_integrator.toml` requires no violation of the kit's KLayout deck
+or of Magic's full rules, an LVS match by netgen, and the loop row (at least 30 MHz) on the
+extracted netlist at the four corners, and its planted fault must fail LVS. The cell
+measures about 425 by 330 um.
 
 ![drawn integrator](doc/tbq_integrator.png)
 
@@ -208,9 +205,11 @@ the virtual ground, and LVS catches it.
 
 | file | content |
 |---|---|
-| `doc/design_review.rst` | the review findings of the plan, their fixes and their covering benches |
-| `doc/design_notes.rst` | choices made from simulation, the margins and crossings tables, and each design failure met |
-| `doc/datasheet.rst` | the datasheet, with `doc/characteristics.rst` and the curves `doc/plot_*.png` written by `make datasheet` |
-| `doc/values.csv` | the figures of the last clean-clone sign-off run, copied from its `values.csv` by `make datasheet`, from which `doc/characteristics.rst` is written |
+| `doc/datasheet.rst` | the datasheet, with `doc/characteristics.rst`, `doc/run_figures.rst` and the curves `doc/plot_*.png` written by `make datasheet` |
+| `doc/design_notes.rst` | the present design's choices from simulation, each with the run that made its figures |
+| `doc/failure_log.rst` | each design failure met, with its cause and fix |
+| `doc/design_review.rst` | the review findings, their fixes and the benches or runs that cover them |
+| `doc/values.csv` | the rows' figures of the last clean-clone sign-off run, with the run named on its first line, copied by `make datasheet` |
+| `doc/figures.csv` | that run's figures that no row holds (noise, wake-up cases), collected by `make datasheet` |
 | `doc/tbq_integrator.png` | the drawn integrator, rendered by `make picture` |
 | `signoff/pending` | every row, cell and fault not met or not built yet |
