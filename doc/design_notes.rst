@@ -997,52 +997,64 @@ delay the constraints set at 0.
 Bench run time
 --------------
 
-The sign-off took 33 minutes of its CI run, with 50 ns transient steps and a tuning
-search that stopped within 0.01 % of f0. The transients of the tune, thd, wake-up, supply
-and function benches now take 100 ns steps, and the search stops within 0.1 % of f0, a
-tenth of the f0 row. Each bench was run once at tt with ``signoff sim ... --samples 0``
-with the step alone changed.
+CI aims at 30 minutes on 8 cores and at most 200 CPU-minutes, so that a 2-core machine
+still finishes within its 120 minutes. The clean-clone run of the filter before these
+changes used 279 CPU-minutes. Each bench was cut to what it measures, and each change was
+run at tt before and after with ``signoff sim ... --corner tt --samples 0 -j 1``.
+
+The tuning search starts at 2.6 V, near the tuned VTUNE of every corner (2.45 to 2.83 V),
+and takes its first step in proportion to VTUNE - 2.13 V, since the cells' conductance and
+with it f0 grow about as VTUNE - VB (at tt f0 is 14.7 kHz at 2.2 V and 184 kHz at 2.95 V).
+Later steps are secant steps, Illinois steps once the target is bracketed. The coarse grid
+is swept only on the first pass or when the peak falls at the edge of the fine grid, and
+the peak and the -3 dB points are found with vector operations. At tt the search takes two
+passes where it took four, and the search deck 20 s where it took 52 s. Any search that
+does not converge now stops its bench with an error and no figure.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Figure at 50 ns
-     - Figure at 100 ns
-     - Run time at 50 ns
-     - Run time at 100 ns
+     - Change
+     - Figure before
+     - Figure after
    * - tune
-     - triode 183.0 mV, swing_bp 1.033 Vpp
-     - triode 182.9 mV, swing_bp 1.033 Vpp
-     - 340 s
-     - 161 s
+     - the full-swing tone starts at a kick of its amplitude for two periods, each pass runs
+       180 us where it ran 300 us, and a mismatch sample, judged on Q alone, leaves out the
+       full-swing runs
+     - triode 183.03 mV, swing_bp 1.0321 Vpp, Q 10.1168
+     - triode 183.05 mV, swing_bp 1.0321 Vpp, Q 10.1166
    * - thd
-     - -72.32 dB
-     - -72.29 dB
-     - 206 s
-     - 117 s
-   * - wakeup
-     - 79.47 us
-     - 79.48 us
-     - 510 s
-     - 444 s
-   * - supply
-     - 4.812 mA, 1.384 nA
-     - 4.812 mA, 1.384 nA
-     - 295 s
-     - 276 s
+     - the tone starts at its peak, the run lasts 250 us where it lasted 500 us, and one
+       period is analysed
+     - -72.290 dB
+     - -72.290 dB
    * - func
-     - gain 10.288
-     - gain 10.277
-     - 441 s
-     - 358 s
+     - the burst ends at 360 us where it ended at 420 us, read over four cycles from 320 us
+     - gain 10.302
+     - gain 10.311
+   * - wakeup
+     - each case runs 200 us where it ran 260 us
+     - 75.19 us
+     - 75.18 us
+   * - offset, psrr, stab
+     - the search alone
+     - psrr 62.300 dB, ugb 39.512 MHz
+     - psrr 62.301 dB, ugb 39.512 MHz
 
-With both changes the tune bench at tt took 120 s. Its search stopped after four passes
-instead of six, at VTUNE 2.5693 V against 2.5691 V, and it read Q 10.117 as before,
-triode 183.0 mV and f0_tuned 0.042 %. The wake-up,
-supply and function benches keep most of their time because the logic's 1 MHz clock sets
-their steps. The margins, crossings and reference current tables above were made with the
-50 ns step and the tighter search. The next clean-clone run took 35 minutes, and with the
-noise, model, logic and flow benches and three planted faults, the one after it 38 minutes,
-25 of them in the benches and 10 in the faults, against the 30 minutes that the
-specification aims at.
+At ss_cold the tune bench's swings read 0.2 % lower and its triode margin 0.45 mV higher
+(75.03 against 75.48 mV). The old run was still creeping up at its end, and neither run
+follows the cells' slowest compression to the end. With one period analysed, the thd
+bench's HD2 floor rises from about -114 to -109 dB, far under HD3. The damping fault is
+aimed at the thd row, where the oscillation that negative damping starts reads +6.8 dB of
+THD at tt, in four runs of about 2 minutes where function_tt took one 10-minute run, and
+the summer's missing LP cell at the model's Q row, a 3-minute bench, where it reran the
+tune bench at four corners.
+
+The func and supply benches stay the largest part, at about 1.6 s of CPU a simulated
+microsecond with the logic acting against 0.3 s without. Their clock edges are not the
+cause: a 60 us scratch run with 50 ns edges took about as many steps as with 5 ns edges.
+The supply bench's power-down current still falls at the end of its run (3.04 nA at
+200 us, 2.57 nA at 240 us at tt, 85 C and 3.6 V), so its window stays.
+
+RUN_TIME_TABLE
