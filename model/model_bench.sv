@@ -10,8 +10,10 @@ module model_bench #(
   typedef enum {RESPONSE, THD, WAKE} shape_t;
   string mode, path;
   shape_t shape;
-  real bias_at_s, run_at_s, start_s, record_s, stop_s, frequency_hz;
+  real bias_at_s, run_at_s, release_s, start_s, record_s, stop_s, frequency_hz;
   logic bias_en, run;
+  logic timed_bias, timed_run;
+  logic clock, reset_n, power_down, control_bias, control_run;
   real drive[INSTANCES], hp[INSTANCES], bp[INSTANCES], lp[INSTANCES];
   bit awake[INSTANCES];
 
@@ -33,27 +35,60 @@ module model_bench #(
     if (!$value$plusargs("out=%s", path)) $fatal(1, "model_bench: no +out=FILE");
     bias_at_s = plusarg("bias_at", 1e-6);
     run_at_s = plusarg("run_at", 9e-6);
+    release_s = plusarg("release", 0.0);
     start_s = plusarg("start", 0.0);
     record_s = plusarg("record", 0.0);
     stop_s = plusarg("stop", -1.0);
     frequency_hz = plusarg("frequency", 0.0);
     if (stop_s <= record_s) $fatal(1, "model_bench: +stop must follow +record");
     if (bias_at_s <= 0.0 || run_at_s <= 0.0) $fatal(1, "model_bench: +bias_at and +run_at must be after time 0");
+    if (release_s != 0.0 && release_s < 2e-6) $fatal(1, "model_bench: +release must follow the reset at 1 us");
     if (shape == THD && frequency_hz <= 0.0) $fatal(1, "model_bench: thd needs +frequency");
   end
 
   // power sequence, in either order
   initial begin
-    bias_en = 1'b0;
+    timed_bias = 1'b0;
     #0;
-    #(bias_at_s * 1e9) bias_en = 1'b1;
+    #(bias_at_s * 1e9) timed_bias = 1'b1;
   end
 
   initial begin
-    run = 1'b0;
+    timed_run = 1'b0;
     #0;
-    #(run_at_s * 1e9) run = 1'b1;
+    #(run_at_s * 1e9) timed_run = 1'b1;
   end
+
+  // or the control logic, with the wakeup bench's clock, reset and power-down release
+  tonebiquad_ctrl control (
+      .clk(clock),
+      .rst_n(reset_n),
+      .pd(power_down),
+      .bias_en(control_bias),
+      .run(control_run),
+      .ready()
+  );
+
+  initial begin
+    clock = 1'b0;
+    #502.5;
+    forever begin
+      clock = 1'b1;
+      #500 clock = 1'b0;
+      #500;
+    end
+  end
+
+  initial begin
+    reset_n = 1'b0;
+    power_down = 1'b1;
+    #0;
+    #1002.5 reset_n = 1'b1;
+    if (release_s > 0.0) #(release_s * 1e9 + 2.5 - 1002.5) power_down = 1'b0;
+  end
+
+  assign bias_en = release_s > 0.0 ? control_bias : timed_bias;
+  assign run = release_s > 0.0 ? control_run : timed_run;
 
   // filters, each with its own amplitude
   for (genvar index = 0; index < INSTANCES; index++) begin : filter

@@ -11,11 +11,16 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-SOURCES = [HERE / "tonebiquad_model.sv", HERE / "model_bench.sv"]
+SOURCES = [HERE / "tonebiquad_model.sv", HERE / "model_bench.sv", HERE.parent / "rtl" / "tonebiquad_ctrl.sv"]
 COLUMNS = ("in", "hp", "bp", "lp", "awake")
 OUTPUTS = ("hp", "bp", "lp")
 BIAS_AT = 1e-6
 RUN_AT = 9e-6
+# the wakeup bench's power-down release, run length, final window and differential tolerance
+RELEASE = 5e-6
+WAKE_STOP = 260e-6
+WAKE_WINDOW = 10e-6
+WAKE_BAND = 2e-3
 LADDER = 8
 CEILING_VPP = 20.0
 FLOOR_VPP = 0.01
@@ -301,13 +306,62 @@ def thd_search(bench, frequency, gain, startup):
     return values, notes
 
 
-def wake(bench, length, band=1e-3, window=20e-6):
-    """Time from run until every output stays within band of its final value, zero input."""
-    time, (trace,), woken = bench.simulate("wake", [0.0], RUN_AT + length, 0.0)
-    if 0 not in woken:
-        raise ModelError("the filter never woke")
-    settled = settling(time, [trace[name] for name in OUTPUTS], woken[0], band, window)
-    return {"t_wake_us": (settled - RUN_AT) * 1e6}
+def wake(bench, offset):
+    """Time from the power-down release until every output settles, at zero input and at a fixed input."""
+    time, traces, woken = bench.simulate("wake", [0.0, offset], WAKE_STOP, 0.0, release=RELEASE)
+    if len(woken) != 2:
+        raise ModelError("a filter never woke after the power-down release")
+    settled = [settling(time, [trace[name] for name in OUTPUTS], woken[index], WAKE_BAND, WAKE_WINDOW)
+               for index, trace in enumerate(traces)]
+    final = time >= time[-1] - WAKE_WINDOW
+    zero, driven = ((moment - RELEASE) * 1e6 for moment in settled)
+    return {"t_wake_zero_us": zero, "t_wake_offset_us": driven, "t_wake_us": max(zero, driven),
+            "vos_lp_mv": 1e3 * np.mean(traces[0]["lp"][final]), "lowpass_final_mv": 1e3 * np.mean(traces[1]["lp"][final])}
+
+
+def read_parameters(path):
+    values = {}
+    for line in Path(path).read_text().split("\n"):
+        line = line.strip()
+        if line and line[0] not in "#*":
+            name, _, value = line.partition("=")
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise ModelError(f"{path}: {name.strip()} has no number")
+    return values
+
+
+def lowpass_gain(values, frequency):
+    """LP over input of the linear loop, without excess phase."""
+    a, b, c = values["weight_input"], values["weight_band"], values["weight_low"]
+    w1, w2 = 2 * np.pi * values["unity_band_hz"], 2 * np.pi * values["unity_low_hz"]
+    s = 2j * np.pi * frequency
+    return abs(-a * w1 * w2 / (s ** 2 + b * w1 * s + c * w1 * w2))
+
+
+def lowpass_distortion(bench, frequency=10e3, vpp=1.0, settle=300e-6, periods=2, highest=9):
+    """LP THD at the thd bench's point, with the same settling time and whole periods."""
+    values = read_parameters(bench.params)
+    amplitude = vpp / 2 / lowpass_gain(values, frequency)
+    start = RUN_AT + values["startup_s"] + settle
+    time, (trace,), _ = bench.simulate("thd", [amplitude], start + periods / frequency, start, frequency=frequency)
+    signal = trace["lp"]
+    if not np.all(np.isfinite(signal)) or not np.all(trace["awake"] == 1):
+        raise ModelError("the low-pass output is not finite or the filter is not awake in the record")
+    levels = harmonics(time, signal, frequency, highest)
+    if abs(2 * levels[0] / vpp - 1) > 0.02:
+        raise ModelError(f"the low-pass output is {2 * levels[0]:.4g} Vpp where {vpp:g} Vpp was aimed at")
+    figures = {"lp_vpp": 2 * levels[0], "thd_lp_db": 20 * math.log10(math.sqrt(np.sum(levels[1:] ** 2)) / levels[0]),
+               "hd3_lp_db": 20 * math.log10(levels[2] / levels[0])}
+    notes = []
+    # an offset under 1 uV leaves HD2 below -130 dB
+    if values["cell_k2_per_v"] == 0 and values["cell_k4_per_v3"] == 0 and all(
+            abs(values[name]) < 1e-6 for name in ("offset_summer_v", "offset_input_v", "offset_band_v", "offset_low_v")):
+        notes.append("note: the cells are symmetric and no offset reaches 1 uV, as with no mismatch, so the model has no HD2")
+    else:
+        figures["hd2_lp_db"] = 20 * math.log10(levels[1] / levels[0])
+    return figures, notes
 
 
 def settling(time, signals, awake, band, window):
@@ -331,13 +385,13 @@ def settling(time, signals, awake, band, window):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="run_model.py", description="figures of the tonebiquad real-number model")
     parser.add_argument("params", help="parameter file, lines of name = value")
-    parser.add_argument("--measure", nargs="+", choices=["f0", "thd", "wake"], required=True)
+    parser.add_argument("--measure", nargs="+", choices=["f0", "thd", "wake", "lowpass"], required=True)
     parser.add_argument("--work", required=True, help="folder for the compiled bench and its records")
     parser.add_argument("--step", type=float, default=10e-9, help="model step in s")
     parser.add_argument("--amplitude", type=float, default=1e-3, help="f0: input step in V")
     parser.add_argument("--settle", type=float, default=300e-6, help="f0: time from run to the step in s")
     parser.add_argument("--record", type=float, default=500e-6, help="f0: record after the step in s")
-    parser.add_argument("--wake-record", type=float, default=500e-6, help="wake: record after run in s")
+    parser.add_argument("--wake-input", type=float, default=0.0167, help="wake: the second case's input in V")
     parser.add_argument("--timeout", type=float, default=300, help="limit of each tool run in s")
     arguments = parser.parse_args(argv)
     try:
@@ -352,7 +406,11 @@ def main(argv=None):
             found, notes = thd_search(bench, small["f0_hz"], small, startup)
             values.update(found)
         if "wake" in arguments.measure:
-            values.update(wake(bench, arguments.wake_record))
+            values.update(wake(bench, arguments.wake_input))
+        if "lowpass" in arguments.measure:
+            found, more = lowpass_distortion(bench)
+            values.update(found)
+            notes += more
     except ModelError as error:
         print(f"run_model.py: {error}", file=sys.stderr)
         return 1

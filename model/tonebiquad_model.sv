@@ -19,8 +19,9 @@ module tonebiquad_model #(
   real unity_band_hz, unity_low_hz;
   real excess_band_s, excess_low_s;
   real weight_input, weight_band, weight_low;
-  real offset_lp_v;
-  real cell_k2_per_v, cell_k3_per_v2;
+  real offset_summer_v, offset_input_v, offset_band_v, offset_low_v;
+  real cell_k2_per_v, cell_k3_per_v2, cell_k4_per_v3, cell_k5_per_v4;
+  real limit_hp_v, limit_bp_v, limit_lp_v;
   real startup_s;
 
   // parameter file
@@ -38,12 +39,14 @@ module tonebiquad_model #(
     return text.substr(first, last);
   endfunction
 
-  string names[0:10];
+  localparam int COUNT = 19;
+  string names[0:COUNT-1];
 
   task automatic name_parameters;
     names = '{"unity_band_hz", "unity_low_hz", "excess_band_s", "excess_low_s", "weight_input",
-              "weight_band", "weight_low", "offset_lp_v", "cell_k2_per_v", "cell_k3_per_v2",
-              "startup_s"};
+              "weight_band", "weight_low", "offset_summer_v", "offset_input_v", "offset_band_v",
+              "offset_low_v", "cell_k2_per_v", "cell_k3_per_v2", "cell_k4_per_v3", "cell_k5_per_v4",
+              "limit_hp_v", "limit_bp_v", "limit_lp_v", "startup_s"};
   endtask
 
   task automatic set_parameter(input string name, input real value, output int index);
@@ -57,10 +60,18 @@ module tonebiquad_model #(
       4: weight_input = value;
       5: weight_band = value;
       6: weight_low = value;
-      7: offset_lp_v = value;
-      8: cell_k2_per_v = value;
-      9: cell_k3_per_v2 = value;
-      10: startup_s = value;
+      7: offset_summer_v = value;
+      8: offset_input_v = value;
+      9: offset_band_v = value;
+      10: offset_low_v = value;
+      11: cell_k2_per_v = value;
+      12: cell_k3_per_v2 = value;
+      13: cell_k4_per_v3 = value;
+      14: cell_k5_per_v4 = value;
+      15: limit_hp_v = value;
+      16: limit_bp_v = value;
+      17: limit_lp_v = value;
+      18: startup_s = value;
       default: ;
     endcase
   endtask
@@ -69,7 +80,7 @@ module tonebiquad_model #(
     string path, text, name, rest, missing;
     int file, line_number, equals, index;
     real value;
-    bit [10:0] given;
+    bit [COUNT-1:0] given;
 
     if (!$value$plusargs("model_params=%s", path))
       $fatal(1, "tonebiquad_model: no +model_params=FILE");
@@ -117,11 +128,33 @@ module tonebiquad_model #(
     if (excess_band_s / STEP_S > HISTORY - 3 || excess_low_s / STEP_S > HISTORY - 3)
       $fatal(1, "%s: an excess delay is longer than %0d steps", path, HISTORY - 3);
     if (startup_s < 0.0) $fatal(1, "%s: startup_s must not be negative", path);
+    if (limit_hp_v <= 0.0 || limit_bp_v <= 0.0 || limit_lp_v <= 0.0)
+      $fatal(1, "%s: limit_hp_v, limit_bp_v and limit_lp_v must be positive", path);
+    // the summer inverts the cell up to each limit, so the cell must rise that far
+    for (int point = -8; point <= 8; point++)
+      if (czarnul_slope(point / 8.0 * limit_hp_v) <= 0.1)
+        $fatal(1, "%s: the cell's curve turns back within the summer's limit of %g V", path, limit_hp_v);
   end
 
-  // czarnul cell residue
+  // czarnul cell, current over its conductance
   function automatic real czarnul(input real v);
-    return v + cell_k2_per_v * v * v + cell_k3_per_v2 * v * v * v;
+    return v * (1.0 + v * (cell_k2_per_v + v * (cell_k3_per_v2 + v * (cell_k4_per_v3 + v * cell_k5_per_v4))));
+  endfunction
+
+  function automatic real czarnul_slope(input real v);
+    return 1.0 + v * (2.0 * cell_k2_per_v + v * (3.0 * cell_k3_per_v2 + v * (4.0 * cell_k4_per_v3 + v * 5.0 * cell_k5_per_v4)));
+  endfunction
+
+  // the g6 cells in the summer's feedback, two newton steps from the last step's answer
+  function automatic real czarnul_inverse(input real current, input real guess, input real limit);
+    real v;
+    v = clip(guess, limit);
+    for (int step = 0; step < 2; step++) v = clip(v - (czarnul(v) - current) / czarnul_slope(v), limit);
+    return v;
+  endfunction
+
+  function automatic real clip(input real v, input real limit);
+    return v > limit ? limit : (v < -limit ? -limit : v);
   endfunction
 
   // excess phase as delay lines
@@ -148,6 +181,7 @@ module tonebiquad_model #(
   initial begin
     band = 0.0;
     low = 0.0;
+    summer = 0.0;
     newest = 0;
     foreach (line[which, age]) line[which][age] = 0.0;
     powered = 1'b0;
@@ -167,24 +201,30 @@ module tonebiquad_model #(
       awake = 1'b0;
       band = 0.0;
       low = 0.0;
+      summer = 0.0;
       hp = 0.0;
       bp = 0.0;
       lp = 0.0;
     end else begin
       awake = 1'b1;
-      summer = -weight_input * czarnul(in_diff) + weight_band * czarnul(band) - weight_low * czarnul(low)
-               + weight_low * offset_lp_v;
-      hp = summer;
-      bp = band;
-      lp = low;
+      bp = offset_band_v + band;
+      lp = offset_low_v + low;
+      // kcl at the summer's virtual ground, offset_summer_v across its op-amp's inputs, g4 crossed
+      summer = offset_summer_v + czarnul_inverse(-weight_input * czarnul(in_diff - offset_summer_v)
+                                        - weight_band * czarnul(-bp - offset_summer_v)
+                                        - weight_low * czarnul(lp - offset_summer_v) + offset_input_v,
+                                        summer - offset_summer_v, limit_hp_v);
+      hp = clip(summer, limit_hp_v);
 
       // tap half a step early and half a step late, which makes the band integrator
       // adams-bashforth and the low one trapezoidal, so that neither adds phase to the loop
       newest = (newest + 1) % HISTORY;
-      line[BAND][newest] = summer;
-      band = band - STEP_S * TWO_PI * unity_band_hz * czarnul(delayed(BAND, excess_band_s - STEP_S / 2));
-      line[LOW][newest] = band;
-      low = low - STEP_S * TWO_PI * unity_low_hz * czarnul(delayed(LOW, excess_low_s + STEP_S / 2));
+      line[BAND][newest] = hp;
+      band = band - STEP_S * TWO_PI * unity_band_hz * czarnul(delayed(BAND, excess_band_s - STEP_S / 2) - offset_band_v);
+      band = clip(offset_band_v + band, limit_bp_v) - offset_band_v;
+      line[LOW][newest] = offset_band_v + band;
+      low = low - STEP_S * TWO_PI * unity_low_hz * czarnul(delayed(LOW, excess_low_s + STEP_S / 2) - offset_low_v);
+      low = clip(offset_low_v + low, limit_lp_v) - offset_low_v;
     end
   end
 

@@ -60,7 +60,7 @@ def phasors(values, omega, drive, sources):
     band = -2 * math.pi * values["unity_band_hz"] / (1j * omega)
     low = -2 * math.pi * values["unity_low_hz"] / (1j * omega)
     matrix = np.array([[1, -b, c], [-band, 1, 0], [0, -low, 1]], dtype=complex)
-    right = [-a * (drive + sources["input"]) + b * sources["summer_band"] - c * sources["summer_low"],
+    right = [-a * (drive + sources["input"]) + b * sources["summer_band"] - c * sources["summer_low"] - sources["summer"],
              band * sources["band"], low * sources["low"]]
     return np.linalg.solve(matrix, right)
 
@@ -68,14 +68,15 @@ def phasors(values, omega, drive, sources):
 def harmonic_vpp(values, order, threshold):
     """BP Vpp at which HD2 (order 2) or HD3 (order 3) of the ideal filter reaches threshold, to first order."""
     omega = 2 * math.pi * ideal(values)["f0_hz"]
-    silent = dict.fromkeys(["input", "summer_band", "summer_low", "band", "low"], 0)
+    silent = dict.fromkeys(["input", "summer_band", "summer_low", "summer", "band", "low"], 0)
     drive = 0.01
     hp, bp, lp = phasors(values, omega, drive, silent)
     # a cell's residue k v^n of a phasor V has its nth harmonic at k V^2 / 2 or k V^3 / 4
     k = values["cell_k2_per_v"] if order == 2 else values["cell_k3_per_v2"]
     residue = lambda phasor: k * phasor ** order / (2 if order == 2 else 4)  # noqa: E731
-    sources = {"input": residue(drive), "summer_band": residue(bp), "summer_low": residue(lp), "band": residue(hp),
-               "low": residue(bp)}
+    # the crossed g4 cells flip the sign of an even order, and the g6 cells' inverse takes the residue off hp
+    sources = {"input": residue(drive), "summer_band": residue(bp) * (-1) ** (order + 1), "summer_low": residue(lp),
+               "summer": residue(hp), "band": residue(hp), "low": residue(bp)}
     harmonic = phasors(values, order * omega, 0, sources)[1]
     ratio = abs(harmonic) / abs(bp)
     vpp = 2 * abs(bp)
@@ -142,6 +143,18 @@ class ResponseTest(unittest.TestCase):
         self.assertIn("not decayed", output)
 
 
+def settled_levels(values, drive):
+    """HP, BP and LP where the linear model settles, each op-amp's offset times its gain."""
+    a, b, c = values["weight_input"], values["weight_band"], values["weight_low"]
+    summer, source = values["offset_summer_v"], values["offset_input_v"]
+    band, low = values["offset_band_v"], values["offset_low_v"]
+    return band, low, ((1 + a + b + c) * summer + source - band + b * low - a * drive) / c
+
+
+# the control logic's bias_en at the second clock edge after the release and run N1 = 8 edges later
+SEQUENCE = 9.5025e-6
+
+
 class WakeTest(unittest.TestCase):
     def simulate(self, case, folder, drive, bias_at, run_at, stop):
         bench = run_model.Bench(CASES / case, folder, 10e-9, 300)
@@ -162,48 +175,56 @@ class WakeTest(unittest.TestCase):
                     self.assertGreater(np.max(np.abs(trace[name][~asleep])), 1e-3, name)
                 self.assertTrue(np.all(trace["awake"][asleep] == 0))
                 self.assertTrue(np.all(trace["awake"][~asleep] == 1))
-                # low-pass settles to -a/c of the input plus the offset
-                expected = -values["weight_input"] / values["weight_low"] * 0.05 + values["offset_lp_v"]
-                self.assertLess(abs(trace["lp"][-1] - expected), 1e-6)
-                self.assertLess(abs(trace["bp"][-1]), 1e-6)
-                self.assertLess(abs(trace["hp"][-1]), 1e-6)
+                for name, level in zip(run_model.OUTPUTS, settled_levels(values, 0.05)):
+                    self.assertLess(abs(trace[name][-1] - level), 1e-6, name)
 
-    def test_offset_at_low_pass(self):
+    def test_each_offset_reaches_low_pass(self):
         values = parameters("model_offset.params")
         with tempfile.TemporaryDirectory() as folder:
             time, trace, woken = self.simulate("model_offset.params", folder, 0.0, 1e-6, 9e-6, 500e-6)
-        self.assertLess(abs(trace["lp"][-1] - values["offset_lp_v"]), 1e-6)
-        self.assertGreater(values["offset_lp_v"], 1e-3)
+        hp, bp, lp = settled_levels(values, 0.0)
+        # 3.1 x 2 + 3 + 4 + 0.1 x 5 mV
+        self.assertAlmostEqual(lp, 0.0137, places=9)
+        self.assertLess(abs(trace["lp"][-1] - lp), 1e-6)
+        self.assertLess(abs(trace["hp"][-1] - hp), 1e-6)
+        self.assertLess(abs(trace["bp"][-1] - bp), 1e-6)
 
     def test_wake_time(self):
-        values = parameters("model_offset.params")
-        b, c = values["weight_band"], values["weight_low"]
+        values = parameters("model_wake.params")
+        a, b, c = values["weight_input"], values["weight_band"], values["weight_low"]
         w1, w2 = 2 * math.pi * values["unity_band_hz"], 2 * math.pi * values["unity_low_hz"]
-        offset, startup = values["offset_lp_v"], values["startup_s"]
-
-        # states band and low from zero toward (0, offset) after the start
+        startup = values["startup_s"]
         matrix = np.array([[-w1 * b, w1 * c], [-w2, 0.0]])
         roots, vectors = np.linalg.eig(matrix)
-        time = np.arange(0, 500e-6, 10e-9)
-        start = np.linalg.solve(vectors, np.array([0.0, -offset]))
-        band, low = np.real(vectors @ (start[:, None] * np.exp(np.outer(roots, time))))
-        low = low + offset
-        high = b * band - c * low + c * offset
-        outside = np.abs(np.vstack([high, band, low - offset])) > 1e-3
-        expected = startup + time[np.nonzero(outside.any(axis=0))[0][-1] + 1]
+        time = np.arange(0, 250e-6, 10e-9)
+
+        def ring(drive):
+            """States band and low from zero toward (0, final) after the start, and the time they stay within 2 mV."""
+            final = settled_levels(values, drive)[2]
+            start = np.linalg.solve(vectors, np.array([0.0, -final]))
+            band, low = np.real(vectors @ (start[:, None] * np.exp(np.outer(roots, time))))
+            high = b * band - c * low
+            outside = np.abs(np.vstack([high, band, low])) > 2e-3
+            return (SEQUENCE + startup + time[np.nonzero(outside.any(axis=0))[0][-1] + 1]) * 1e6, final
 
         with tempfile.TemporaryDirectory() as folder:
-            code, figures, output = run(CASES / "model_offset.params", "--measure", "wake", "--work", folder)
+            code, figures, output = run(CASES / "model_wake.params", "--measure", "wake", "--work", folder)
         self.assertEqual(code, 0, output)
-        self.assertGreater(expected, startup + 50e-6)
-        self.assertLess(abs(figures["t_wake_us"] - expected * 1e6), 0.2,
-                        f"{figures['t_wake_us']} against {expected * 1e6}")
+        zero, zero_final = ring(0.0)
+        driven, driven_final = ring(0.0167)
+        self.assertGreater(driven, zero + 10)
+        for name, expected in (("t_wake_zero_us", zero), ("t_wake_offset_us", driven), ("t_wake_us", driven)):
+            self.assertLess(abs(figures[name] - expected), 0.2, f"{name} {figures[name]} against {expected}")
+        self.assertAlmostEqual(figures["vos_lp_mv"], 1e3 * zero_final, places=3)
+        self.assertAlmostEqual(figures["lowpass_final_mv"], 1e3 * driven_final, places=3)
 
-    def test_wake_of_an_ideal_filter_is_immediate(self):
+    def test_wake_of_an_ideal_filter_is_the_sequence(self):
         with tempfile.TemporaryDirectory() as folder:
             code, figures, output = run(CASES / "model_ideal.params", "--measure", "wake", "--work", folder)
         self.assertEqual(code, 0, output)
-        self.assertLess(figures["t_wake_us"], 0.02)
+        self.assertLess(abs(figures["t_wake_zero_us"] - SEQUENCE * 1e6), 0.02)
+        self.assertGreater(figures["t_wake_offset_us"], figures["t_wake_zero_us"] + 10)
+        self.assertEqual(figures["t_wake_us"], figures["t_wake_offset_us"])
 
 
 class DistortionTest(unittest.TestCase):
@@ -223,13 +244,60 @@ class DistortionTest(unittest.TestCase):
     def test_third_harmonic(self):
         values = parameters("model_hd3.params")
         figures, _ = self.search("model_hd3.params")
-        self.assertLess(abs(figures["bp_vpp_thd_50db"] / harmonic_vpp(values, 3, 10 ** (-50 / 20)) - 1), 0.015)
-        self.assertLess(abs(figures["bp_vpp_thd_1pct"] / harmonic_vpp(values, 3, 0.01) - 1), 0.05)
+        # the g6 inverse and the band-pass cell cancel to first order, which leaves the estimate 6 % off,
+        # where a factor of 2 in k3 moves the Vpp by 41 %
+        self.assertLess(abs(figures["bp_vpp_thd_50db"] / harmonic_vpp(values, 3, 10 ** (-50 / 20)) - 1), 0.1)
+        self.assertLess(abs(figures["bp_vpp_thd_1pct"] / harmonic_vpp(values, 3, 0.01) - 1), 0.1)
 
     def test_linear_filter_gives_notes(self):
         figures, output = self.search("model_ideal.params")
         self.assertEqual(figures, {})
         self.assertEqual(len([line for line in output.split("\n") if line.startswith("note: ")]), 2)
+
+
+class LowpassTest(unittest.TestCase):
+    def measure(self, case):
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, output = run(CASES / case, "--measure", "lowpass", "--work", folder)
+        return code, figures, output
+
+    def test_third_harmonic(self):
+        values = parameters("model_lowpass.params")
+        a, c, k3 = values["weight_input"], values["weight_low"], values["cell_k3_per_v2"]
+        frequency = 10e3
+        # at 10 kHz the loop is nearly static, c g(lp) = -a g(in), solved over a period
+        amplitude = 0.5 / run_model.lowpass_gain(values, frequency)
+        phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+        drive = amplitude * np.sin(phase)
+        target = -a / c * (drive + k3 * drive ** 3)
+        low = target.copy()
+        for _ in range(20):
+            low -= (low + k3 * low ** 3 - target) / (1 + 3 * k3 * low ** 2)
+        spectrum = np.abs(np.fft.rfft(low))
+        # the residue enters at the summer, and the loop passes its third harmonic by |H(3f)/H(f)|
+        w0 = 2 * np.pi * 100e3
+        h = lambda f: abs(w0 ** 2 / ((2j * np.pi * f) ** 2 + 0.1 * w0 * 2j * np.pi * f + w0 ** 2))  # noqa: E731
+        expected = 20 * math.log10(spectrum[3] / spectrum[1] * h(3 * frequency) / h(frequency))
+        self.assertLess(expected, -40)
+        code, figures, output = self.measure("model_lowpass.params")
+        self.assertEqual(code, 0, output)
+        self.assertAlmostEqual(figures["lp_vpp"], 1.0, delta=0.02)
+        self.assertLess(abs(figures["hd3_lp_db"] - expected), 0.5, f"{figures['hd3_lp_db']} against {expected}")
+        self.assertLess(abs(figures["thd_lp_db"] - expected), 0.5)
+        self.assertNotIn("hd2_lp_db", figures)
+        self.assertIn("note: the cells are symmetric and no offset reaches 1 uV", output)
+
+    def test_second_harmonic_from_an_even_term(self):
+        code, figures, output = self.measure("model_hd2.params")
+        self.assertEqual(code, 0, output)
+        self.assertIn("hd2_lp_db", figures)
+        self.assertGreater(figures["hd2_lp_db"], -80)
+
+    def test_clipped_output_fails(self):
+        code, figures, output = self.measure("model_clipped.params")
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+        self.assertIn("Vpp where 1 Vpp was aimed at", output)
 
 
 class MeasurementTest(unittest.TestCase):
