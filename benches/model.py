@@ -39,25 +39,63 @@ def weight(gain, sign, name):
     return abs(gain), -math.atan2(ideal.imag, ideal.real)
 
 
-def distortion(path):
-    """Second and third order of a cell's differential current, relative to its first."""
-    drive, vectors = measure.read_wrdata(path, 1)
-    current = vectors[0]
-    if len(drive) < 20:
-        raise measure.MeasureError(f"{path}: {len(drive)} points where a sweep is needed")
-    fit = np.polynomial.polynomial.polyfit(drive, current, 5)
+def sweep(folder):
+    """Both halves of the blocks' sweep, in one list of vectors ordered by the sweep."""
+    up, upper = measure.read_wrdata(str(folder / "sweep_up.txt"), 8)
+    down, lower = measure.read_wrdata(str(folder / "sweep_down.txt"), 8)
+    if up[0] != 0 or down[0] != 0:
+        raise measure.MeasureError(f"{folder}: the sweep does not run from 0 outward on both sides")
+    return np.concatenate([-down[:0:-1], up]), [np.concatenate([low[:0:-1], high]) for low, high in zip(lower, upper)]
+
+
+def cell_curve(drive, vectors, swing=1.0):
+    """Second to fifth order of the unit cell's differential current, relative to its first, over the swing used."""
+    current, voltage = vectors[0], vectors[1]
+    used = np.abs(voltage) <= swing * (1 + 1e-6)
+    if used.sum() < 20 or voltage[used].min() > -0.9 * swing or voltage[used].max() < 0.9 * swing:
+        raise measure.MeasureError(f"the cell's sweep does not span +-{swing:g} V with 20 points")
+    fit = np.polynomial.polynomial.polyfit(voltage[used], current[used], 5)
     if fit[1] <= 0:
-        raise measure.MeasureError(f"{path}: the cell conducts with the wrong sign")
-    return fit[2] / fit[1], fit[3] / fit[1]
+        raise measure.MeasureError("the cell conducts with the wrong sign")
+    return tuple(fit[2:] / fit[1])
 
 
-def startup(path, release=1.005e-6, tolerance=10e-3):
-    """Time from the enable's release until every output's common mode stays within tolerance of VCM."""
+def limits(drive, vectors, floor=0.1):
+    """Each output's differential limit, where its lower side reaches VSSA's neighbourhood, and that side's least voltage.
+
+    A lone integrator driven past its limit may latch with both sides high, so such points are left out.
+    """
+    found = {}
+    common = None
+    for name, plus, minus in (("hp", vectors[2], vectors[3]), ("bp", vectors[4], vectors[5]), ("lp", vectors[6], vectors[7])):
+        output, lower = plus - minus, np.minimum(plus, minus)
+        middle = np.argmin(np.abs(drive))
+        common = (plus[middle] + minus[middle]) / 2
+        working = lower < common
+        ends = []
+        for side in (drive > 0, drive < 0):
+            inside = np.nonzero(side & working)[0]
+            if not len(inside):
+                raise measure.MeasureError(f"the {name} output latches on the first step of the sweep")
+            last = inside[np.argmax(np.abs(output[inside]))]
+            if lower[last] > floor:
+                raise measure.MeasureError(f"the {name} output's lower side stays above {floor:g} V within the sweep")
+            ends.append((abs(output[last]), lower[last]))
+        found[name] = (min(ends)[0], min(lowest for _, lowest in ends))
+    return found
+
+
+def mismatched(header):
+    return re.search(r"(?im)^\s*\.param\s+mc_mm_switch\s*=\s*1\b", pathlib.Path(header).read_text()) is not None
+
+
+def startup(path, release=1.0025e-6, tolerance=10e-3):
+    """Time from RUN's rise until every output's common mode stays within tolerance of VCM."""
     time, vectors = measure.read_wrdata(path, 8)
-    enable, outputs, vcm = vectors[0], vectors[1:7], vectors[7]
-    # the enables run at VDDA, at least 3.0 V
-    if enable[0] > 0.5 or enable[-1] < 2.5:
-        raise measure.MeasureError(f"{path}: the enable did not rise")
+    run, outputs, vcm = vectors[0], vectors[1:7], vectors[7]
+    # run_on swings to VDDA, at least 3.0 V
+    if run[0] > 0.5 or run[-1] < 2.5:
+        raise measure.MeasureError(f"{path}: RUN did not rise")
     if abs(vcm[-1] - 0.6) > 0.05:
         raise measure.MeasureError(f"{path}: VCM ends at {vcm[-1]:.4g} V, off its 0.6 V working point")
     worst = 0.0
@@ -72,12 +110,17 @@ def startup(path, release=1.005e-6, tolerance=10e-3):
 
 def block_nodesets(path):
     """The whole filter's operating point at the corner on the lone blocks' nets, which keeps the lone integrators off their VDDA latch."""
-    blocks = {"xdut.xcore.xband.": "xband.", "xdut.xcore.xlow.": "xlow.", "xdut.xcore.xsummer.": "xsummer.", "xdut.xcore.xbias.": "xbias."}
-    shared = ("xdut.xcore.vbp", "xdut.xcore.vbpc", "xdut.xcore.vbn", "xdut.xcore.vcm", "xdut.xcore.vtune_i", "xdut.xcore.vb_i")
+    blocks = {"xdut.xcore.xband.": "xband.", "xdut.xcore.xlow.": "xlow.", "xdut.xcore.xsummer.": "xsummer.", "xdut.xcore.xbias.": "xbias.",
+              "xdut.xcore.xshift_bias.": "xshift_bias.", "xdut.xcore.xshift_run.": "xshift_run."}
+    shared = ("xdut.xcore.vbp", "xdut.xcore.vbpc", "xdut.xcore.vbn", "xdut.xcore.vcm", "xdut.xcore.vtune_i", "xdut.xcore.vb_i",
+              "xdut.xcore.bias_on", "xdut.xcore.bias_off", "xdut.xcore.run_on", "xdut.xcore.run_off")
+    outputs = {"hpp": "sum_outp", "hpn": "sum_outn", "bpp": "band_outp", "bpn": "band_outn", "lpp": "low_outp", "lpn": "low_outn"}
     if not path.is_file():
         raise sequence.BenchError(f"{path} is missing")
-    lines = []
-    for name, value in re.findall(r"(?m)^(xdut\.xcore\.[\w.]+) = (\S+)$", path.read_text()):
+    text = path.read_text()
+    # each lone block's outputs where the filter's are, since an output left free can start on the VDDA latch
+    lines = [f".nodeset v({outputs[name]})={value}" for name, value in re.findall(r"(?m)^(hp[pn]|bp[pn]|lp[pn]) = (\S+)$", text)]
+    for name, value in re.findall(r"(?m)^(xdut\.xcore\.[\w.]+) = (\S+)$", text):
         prefix = next((prefix for prefix in blocks if name.startswith(prefix)), None)
         if prefix:
             lines.append(f".nodeset v({blocks[prefix]}{name[len(prefix):]})={value}")
@@ -125,19 +168,27 @@ def noise(parameters):
         print(f"{label} = {20 * math.log10(level):.6g}")
 
 
-def main():
+def blocks(search, sweeps):
+    """The model's parameters from the blocks alone at the corner, at the VTUNE that the search found."""
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    search = sequence.simulate("search", "search.sp", {})
     vtune, f0 = sequence.figure(search, "tuned_vtune"), sequence.figure(search, "tuned_f0_hz")
     nodesets = block_nodesets(folder / "filter_op.txt")
-    blocks = sequence.simulate("blocks", "model_blocks.sp", {"vtune": vtune, "tone": f0}, nodesets)
-    unity_band, delay_band = integrator(phasor(blocks, "band"), f0, "band-pass")
-    unity_low, delay_low = integrator(phasor(blocks, "low"), f0, "low-pass")
-    weight_input, _ = weight(phasor(blocks, "summer_input"), -1, "input")
-    weight_band, _ = weight(phasor(blocks, "summer_band"), 1, "band-pass")
-    weight_low, summer_lag = weight(phasor(blocks, "summer_low"), -1, "low-pass")
-    k2, k3 = distortion(str(folder / "cell.txt"))
-    sequence.simulate("start", "model_start.sp", {"vtune": vtune, "enabled": 0}, nodesets)
+    text = sequence.simulate("blocks", "model_blocks.sp", {"vtune": vtune, "tone": f0, "sweeps": int(sweeps)}, nodesets)
+    unity_band, delay_band = integrator(phasor(text, "band"), f0, "band-pass")
+    unity_low, delay_low = integrator(phasor(text, "low"), f0, "low-pass")
+    weight_input, _ = weight(phasor(text, "summer_input"), -1, "input")
+    weight_band, _ = weight(phasor(text, "summer_band"), 1, "band-pass")
+    weight_low, summer_lag = weight(phasor(text, "summer_low"), -1, "low-pass")
+    if sweeps:
+        drive, vectors = sweep(folder)
+        k2, k3, k4, k5 = cell_curve(drive, vectors)
+        limit = limits(drive, vectors)
+    else:
+        # q comes from a 1 mV step, where a linear cell with no limit serves
+        k2 = k3 = k4 = k5 = 0.0
+        limit = dict.fromkeys(("hp", "bp", "lp"), (10.0, math.nan))
+    # the lone summer's output is its op-amp's offset times its noise gain, and the input's common mode adds to it
+    alone = sequence.figure(text, "summer_alone_v")
     parameters = {
         "unity_band_hz": unity_band,
         "unity_low_hz": unity_low,
@@ -147,11 +198,74 @@ def main():
         "weight_input": weight_input,
         "weight_band": weight_band,
         "weight_low": weight_low,
-        "offset_lp_v": sequence.figure(search, "tuned_lp_offset_v"),
+        "offset_summer_v": alone / (1 + weight_input + weight_band + weight_low),
+        "offset_input_v": sequence.figure(text, "summer_hold_v") - alone,
+        "offset_band_v": sequence.figure(text, "band_hold_v"),
+        "offset_low_v": sequence.figure(text, "low_hold_v"),
         "cell_k2_per_v": k2,
         "cell_k3_per_v2": k3,
-        "startup_s": startup(str(folder / "start.txt")),
+        "cell_k4_per_v3": k4,
+        "cell_k5_per_v4": k5,
+        "limit_hp_v": limit["hp"][0],
+        "limit_bp_v": limit["bp"][0],
+        "limit_lp_v": limit["lp"][0],
     }
+    if sweeps:
+        for name, (_, lowest) in limit.items():
+            print(f"{name}_lowest_v = {lowest:.6g}")
+    if not mismatched(os.environ["SIGNOFF_HEADER"]):
+        print(f"note: no mismatch in this run, so the cells are symmetric; their measured even orders "
+              f"(largest {max(abs(k2), abs(k4)):.2g}) are numerical, and the model takes them as 0")
+        parameters.update(cell_k2_per_v=0.0, cell_k4_per_v3=0.0)
+    a, b, c = weight_input, weight_band, weight_low
+    # each offset times its gain to LP, in mV
+    parts = {"summer": (1 + a + b + c) * parameters["offset_summer_v"], "input": parameters["offset_input_v"],
+             "band": -parameters["offset_band_v"], "low": b * parameters["offset_low_v"]}
+    for name, value in parts.items():
+        print(f"offset_lp_{name}_mv = {1e3 * value / c + 0.0:.6g}")
+    return parameters, vtune, f0, nodesets
+
+
+def logged(folder, name):
+    """The value printed as name in the logs of a run folder, or None where there is none or two differ."""
+    values = {value for log in sorted(folder.glob("*.log"))
+              for value in re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log.read_text(errors="replace"))}
+    return float(values.pop()) if len(values) == 1 else None
+
+
+def offsets(out):
+    """The model's LP offset beside the offset bench's for every sample that both ran, from a signoff sim folder."""
+    spec = pathlib.Path(out) / "spec"
+    samples = sorted(folder.name for folder in (spec / "offset").glob("*sample*") if (spec / "model" / folder.name).is_dir())
+    if not samples:
+        raise sequence.BenchError(f"{out} holds no sample that both the offset and the model bench ran")
+    print("| sample | offset bench vos_lp_mv | model vos_lp_mv | model from blocks, summer, input, band, low |")
+    print("|---|---|---|---|")
+    missing = 0
+    for name in samples:
+        transistors, model = logged(spec / "offset" / name, "vos_lp_mv"), logged(spec / "model" / name, "vos_lp_mv")
+        parts = [logged(spec / "model" / name, f"offset_lp_{part}_mv") for part in ("summer", "input", "band", "low")]
+        missing += transistors is None or model is None
+        cells = ["failed" if value is None else f"{value:.4g}" for value in (transistors, model)]
+        print(f"| {name} | {cells[0]} | {cells[1]} | {', '.join('failed' if value is None else f'{value:.4g}' for value in parts)} |")
+    if missing:
+        raise sequence.BenchError(f"{missing} of {len(samples)} samples lack an offset")
+
+
+def main(part):
+    if part == "offsets" and len(sys.argv) == 3:
+        return offsets(sys.argv[2])
+    if part not in ("full", "q"):
+        raise sequence.BenchError(f"no part {part}, only full or q")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    search = sequence.simulate("search", "search.sp", {})
+    parameters, vtune, f0, nodesets = blocks(search, part == "full")
+    if part == "full":
+        sequence.simulate("start", "model_start.sp", {"vtune": vtune, "enabled": 0}, nodesets)
+        parameters["startup_s"] = startup(str(folder / "start.txt"))
+    else:
+        # q takes no start
+        parameters["startup_s"] = 0.0
     path = folder / "model.params"
     write_parameters(path, parameters)
     for name, value in parameters.items():
@@ -161,6 +275,13 @@ def main():
     print(f"f0_err_pct = {100 * abs(model_f0 - f0) / f0:.6g}")
     print(f"model_f0_hz = {model_f0:.6g}")
     print(f"transistor_f0_hz = {f0:.6g}")
+    if part == "q":
+        return
+    for measurement in ("wake", "lowpass"):
+        try:
+            run_model(path, measurement)
+        except (sequence.BenchError, subprocess.TimeoutExpired) as error:
+            print(f"note: the model's {measurement} part failed, so it gives no figure: {error}")
     try:
         noise(path)
     except (sequence.BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:
@@ -169,7 +290,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1] if len(sys.argv) > 1 else "full")
     except (sequence.BenchError, measure.MeasureError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}")
         sys.exit(1)

@@ -1,4 +1,6 @@
 import cmath
+import contextlib
+import io
 import math
 import os
 import sys
@@ -39,25 +41,104 @@ class ParameterTest(unittest.TestCase):
         with self.assertRaises(sequence.BenchError):
             model.weight(-2, 1, "test")
 
-    def test_distortion(self):
+    def sweep_files(self, folder, drive, vectors):
+        up, down = drive >= 0, drive <= 0
+        wrdata(folder / "sweep_up.txt", drive[up], *(vector[up] for vector in vectors))
+        wrdata(folder / "sweep_down.txt", -drive[down][::-1], *(vector[down][::-1] for vector in vectors))
+
+    def outputs(self, drive, limit, low=0.05):
+        """A pair about 0.6 V that follows drive until it clips at limit, its lower side falling to low as it does."""
+        difference = np.clip(drive, -limit, limit)
+        common = 0.6 - (0.6 - low - limit / 2) * np.abs(difference) / limit
+        return common + difference / 2, common - difference / 2
+
+    def test_cell_curve_and_limits(self):
+        drive = np.linspace(-1.3, 1.3, 53)
+        voltage = drive * 0.8
+        current = 13e-6 * (voltage + 0.03 * voltage ** 2 - 0.2 * voltage ** 3 + 0.01 * voltage ** 4 - 0.05 * voltage ** 5)
+        hp = self.outputs(-drive, 0.9)
+        bp = self.outputs(drive, 1.1)
+        lp = self.outputs(drive, 1.0)
         with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "cell.txt"
-            drive = np.linspace(-0.5, 0.5, 101)
-            wrdata(path, drive, 13e-6 * (drive + 0.03 * drive ** 2 - 0.2 * drive ** 3))
-            k2, k3 = model.distortion(str(path))
-            self.assertAlmostEqual(k2, 0.03, delta=1e-9)
-            self.assertAlmostEqual(k3, -0.2, delta=1e-9)
-            wrdata(path, drive, -13e-6 * drive)
+            folder = Path(folder)
+            self.sweep_files(folder, drive, [current, voltage, *hp, *bp, *lp])
+            swept, vectors = model.sweep(folder)
+            self.assertTrue(np.all(np.diff(swept) > 0))
+            self.assertEqual(len(swept), 53)
+            k2, k3, k4, k5 = model.cell_curve(swept, vectors)
+            for found, expected in ((k2, 0.03), (k3, -0.2), (k4, 0.01), (k5, -0.05)):
+                self.assertAlmostEqual(found, expected, delta=1e-9)
+            found = model.limits(swept, vectors)
+            self.assertAlmostEqual(found["hp"][0], 0.9, places=9)
+            self.assertAlmostEqual(found["bp"][0], 1.1, places=9)
+            self.assertAlmostEqual(found["lp"][0], 1.0, places=9)
+            self.assertAlmostEqual(found["bp"][1], 0.6 - 0.55, places=9)
+            self.assertAlmostEqual(found["hp"][1], 0.05, places=9)
+            # the lower of the two sides is the limit
+            uneven = tuple(np.where(drive >= 0, high, low) for high, low in zip(self.outputs(drive, 1.2), self.outputs(drive, 0.8)))
+            self.sweep_files(folder, drive, [current, voltage, *hp, *uneven, *lp])
+            self.assertAlmostEqual(model.limits(*model.sweep(folder))["bp"][0], 0.8, places=9)
+            self.sweep_files(folder, drive, [current, voltage, *hp, *lp, *uneven])
+            self.assertAlmostEqual(model.limits(*model.sweep(folder))["lp"][0], 0.8, places=9)
+            # a latched point, both sides high, is left out
+            latched = [np.where(np.abs(drive) > 1.15, 3.3, side) for side in bp]
+            self.sweep_files(folder, drive, [current, voltage, *hp, *latched, *lp])
+            self.assertAlmostEqual(model.limits(*model.sweep(folder))["bp"][0], 1.1, places=9)
+            # an output whose lower side never nears VSSA has not reached its limit
+            self.sweep_files(folder, drive, [current, voltage, *hp, *self.outputs(drive, 1.1, low=0.3), *lp])
             with self.assertRaises(measure.MeasureError):
-                model.distortion(str(path))
-            path.write_text("0 1\n1 x\n")
+                model.limits(*model.sweep(folder))
+            self.sweep_files(folder, drive, [-current, voltage, *hp, *bp, *lp])
             with self.assertRaises(measure.MeasureError):
-                model.distortion(str(path))
+                model.cell_curve(*model.sweep(folder))
+            narrow = np.linspace(-0.5, 0.5, 41)
+            self.sweep_files(folder, narrow, [13e-6 * narrow, narrow, *self.outputs(narrow, 0.1), *self.outputs(narrow, 0.1),
+                                              *self.outputs(narrow, 0.1)])
             with self.assertRaises(measure.MeasureError):
-                model.distortion(str(Path(folder) / "missing.txt"))
+                model.cell_curve(*model.sweep(folder))
+            (folder / "sweep_up.txt").write_text("0 1\n1 x\n")
+            with self.assertRaises(measure.MeasureError):
+                model.sweep(folder)
+            (folder / "sweep_up.txt").unlink()
+            with self.assertRaises(measure.MeasureError):
+                model.sweep(folder)
+
+    def test_mismatch_from_header(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "header.spice"
+            path.write_text("* tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+            self.assertTrue(model.mismatched(path))
+            path.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=1\n")
+            self.assertFalse(model.mismatched(path))
+
+    def test_offsets_side_by_side(self):
+        with tempfile.TemporaryDirectory() as folder:
+            spec = Path(folder) / "spec"
+            for bench, sample, text in (("offset", "tt_sample_1", "vos_lp_mv = 3.25\n"),
+                                        ("model", "tt_sample_1", "vos_lp_mv = -1.5\noffset_lp_summer_mv = -1.2\n"),
+                                        ("offset", "tt_sample_2", "vos_lp_mv = -7\n"), ("model", "tt_sample_2", "vos_lp_mv = 6\n"),
+                                        ("offset", "tt", "vos_lp_mv = 0\n")):
+                (spec / bench / sample).mkdir(parents=True, exist_ok=True)
+                (spec / bench / sample / "run.log").write_text(text)
+            # the same figure in two logs of one run counts once
+            (spec / "model" / "tt_sample_1" / "model_wake.log").write_text("vos_lp_mv = -1.5\n")
+            self.assertEqual(model.logged(spec / "model" / "tt_sample_1", "vos_lp_mv"), -1.5)
+            self.assertEqual(model.logged(spec / "offset" / "tt_sample_2", "vos_lp_mv"), -7)
+            self.assertIsNone(model.logged(spec / "model" / "tt_sample_2", "offset_lp_summer_mv"))
+            with contextlib.redirect_stdout(io.StringIO()) as printed:
+                model.offsets(folder)
+            rows = printed.getvalue().split("\n")
+            self.assertIn("| tt_sample_1 | 3.25 | -1.5 | -1.2, failed, failed, failed |", rows)
+            self.assertIn("| tt_sample_2 | -7 | 6 | failed, failed, failed, failed |", rows)
+            self.assertFalse(any(row.startswith("| tt |") for row in rows))
+            (spec / "model" / "tt_sample_2" / "model_wake.log").write_text("vos_lp_mv = 5\n")
+            with contextlib.redirect_stdout(io.StringIO()), self.assertRaises(sequence.BenchError):
+                model.offsets(folder)
+            with self.assertRaises(sequence.BenchError):
+                model.offsets(Path(folder) / "absent")
 
     def test_startup(self):
-        time = np.linspace(0, 20e-6, 2001)
+        time = np.linspace(0, 16e-6, 1601)
         enable = np.where(time > 1e-6, 3.3, 0.0)
         vcm = np.full_like(time, 0.6)
         settled = np.where(time > 4e-6, 0.6, 0.0)
@@ -65,7 +146,7 @@ class ParameterTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "start.txt"
             wrdata(path, time, enable, settled, settled, late, late, settled + 0.05, settled - 0.05, vcm)
-            self.assertAlmostEqual(model.startup(str(path)), 6e-6 - 1.005e-6, delta=2e-8)
+            self.assertAlmostEqual(model.startup(str(path)), 6e-6 - 1.0025e-6, delta=2e-8)
             wrdata(path, time, enable, settled, settled, late, late, settled + 0.1, settled + 0.1, vcm)
             with self.assertRaises(measure.MeasureError):
                 model.startup(str(path))
@@ -83,10 +164,12 @@ class ParameterTest(unittest.TestCase):
             path = Path(folder) / "filter_op.txt"
             lines = [f"xdut.xcore.xband.node{index} = 0.{index:03d}" for index in range(120)]
             lines += ["xdut.xcore.vcm = 6.0e-01", "xdut.xcore.run_on = 3.3", "m.xdut.xcore.xband.x0.msky130_fd_pr__pfet_g5v0d10v5#body = 1.9",
-                      "xdut.xcore.xsummer.vgp = 5.9e-01"]
+                      "xdut.xcore.xsummer.vgp = 5.9e-01", "bpn = 5.93e-01", "hpx = 1"]
             path.write_text("\n".join(lines) + "\n")
             found = model.block_nodesets(path)
-            self.assertEqual(len(found), 122)
+            self.assertEqual(len(found), 124)
+            self.assertIn(".nodeset v(band_outn)=5.93e-01", found)
+            self.assertIn(".nodeset v(run_on)=3.3", found)
             self.assertIn(".nodeset v(xband.node7)=0.007", found)
             self.assertIn(".nodeset v(vcm)=6.0e-01", found)
             self.assertIn(".nodeset v(xsummer.vgp)=5.9e-01", found)
