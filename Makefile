@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_passives_low,ff_hot_passives_high
 
-.PHONY: all build spice benches nodeset typical test unit signoff layout picture model datasheet margins crossings clean
+.PHONY: all build spice benches nodeset typical test unit signoff layout picture model model_offset datasheet margins crossings clean
 
 all: typical
 
@@ -45,6 +45,11 @@ typical: build layout
 # the model alone at the ideal parameters
 model:
 	$(PYTHON) model/run_model.py tests/cases/model_ideal.params --measure f0 thd wake --work build/model
+
+# the model's low-pass offset beside the offset bench's, five mismatch samples at tt on the same seeds
+model_offset: build layout
+	$(SIGNOFF) sim signoff/tonebiquad.toml offset model --corner tt --samples 5 --seed 1 -j 2 --out build/signoff/model_offset; \
+	status=$$?; $(PYTHON) benches/model.py offsets build/signoff/model_offset || exit 1; exit $$status
 
 # the datasheet's table and curves from the last sign-off run, which make test leaves in build/
 datasheet: doc/characteristics.rst doc/plot_response.png
