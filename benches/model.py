@@ -16,6 +16,8 @@ import sequence
 
 ROOT = sequence.ROOT
 BOLTZMANN = 1.380649e-23
+# an output limit where the sweep gave none, far beyond any swing
+UNCLIPPED = 10.0
 
 
 def phasor(text, name):
@@ -61,25 +63,27 @@ def cell_curve(drive, vectors, swing=1.0):
 
 
 def limits(drive, vectors, floor=0.1):
-    """Each output's differential limit, where its lower side reaches VSSA's neighbourhood, and that side's least voltage.
+    """Each output's differential limit, the largest it reaches while it works, and its lower side's least voltage there.
 
-    A lone integrator driven past its limit may latch with both sides high, so such points are left out.
+    A lone integrator driven past its limit may latch with both sides high, and such points are left out. The
+    output must have stopped following the sweep, by latching or by flattening, with its lower side under floor.
     """
     found = {}
-    common = None
     for name, plus, minus in (("hp", vectors[2], vectors[3]), ("bp", vectors[4], vectors[5]), ("lp", vectors[6], vectors[7])):
         output, lower = plus - minus, np.minimum(plus, minus)
         middle = np.argmin(np.abs(drive))
-        common = (plus[middle] + minus[middle]) / 2
-        working = lower < common
+        working = lower < (plus[middle] + minus[middle]) / 2
+        slope = np.abs(np.gradient(output, drive))
         ends = []
         for side in (drive > 0, drive < 0):
             inside = np.nonzero(side & working)[0]
             if not len(inside):
                 raise measure.MeasureError(f"the {name} output latches on the first step of the sweep")
             last = inside[np.argmax(np.abs(output[inside]))]
-            if lower[last] > floor:
-                raise measure.MeasureError(f"the {name} output's lower side stays above {floor:g} V within the sweep")
+            stopped = not np.all(working[side]) or slope[last] < 0.5 * slope[middle]
+            if not stopped or lower[last] > floor:
+                raise measure.MeasureError(f"the {name} output does not reach its limit within the sweep, its lower side at "
+                                           f"{lower[last]:.3g} V")
             ends.append((abs(output[last]), lower[last]))
         found[name] = (min(ends)[0], min(lowest for _, lowest in ends))
     return found
@@ -179,14 +183,16 @@ def blocks(search, sweeps):
     weight_input, _ = weight(phasor(text, "summer_input"), -1, "input")
     weight_band, _ = weight(phasor(text, "summer_band"), 1, "band-pass")
     weight_low, summer_lag = weight(phasor(text, "summer_low"), -1, "low-pass")
+    # q comes from a 1 mV step, where a linear cell with no limit serves
+    k2 = k3 = k4 = k5 = 0.0
+    limit = dict.fromkeys(("hp", "bp", "lp"), (UNCLIPPED, math.nan))
     if sweeps:
         drive, vectors = sweep(folder)
         k2, k3, k4, k5 = cell_curve(drive, vectors)
-        limit = limits(drive, vectors)
-    else:
-        # q comes from a 1 mV step, where a linear cell with no limit serves
-        k2 = k3 = k4 = k5 = 0.0
-        limit = dict.fromkeys(("hp", "bp", "lp"), (10.0, math.nan))
+        try:
+            limit = limits(drive, vectors)
+        except measure.MeasureError as error:
+            print(f"note: {error}, so the model runs unclipped and gives no dynamic range")
     # the lone summer's output is its op-amp's offset times its noise gain, and the input's common mode adds to it
     alone = sequence.figure(text, "summer_alone_v")
     parameters = {
@@ -210,8 +216,8 @@ def blocks(search, sweeps):
         "limit_bp_v": limit["bp"][0],
         "limit_lp_v": limit["lp"][0],
     }
-    if sweeps:
-        for name, (_, lowest) in limit.items():
+    for name, (_, lowest) in limit.items():
+        if math.isfinite(lowest):
             print(f"{name}_lowest_v = {lowest:.6g}")
     if not mismatched(os.environ["SIGNOFF_HEADER"]):
         print(f"note: no mismatch in this run, so the cells are symmetric; their measured even orders "
@@ -282,6 +288,8 @@ def main(part):
             run_model(path, measurement)
         except (sequence.BenchError, subprocess.TimeoutExpired) as error:
             print(f"note: the model's {measurement} part failed, so it gives no figure: {error}")
+    if parameters["limit_hp_v"] == UNCLIPPED:
+        return
     try:
         noise(path)
     except (sequence.BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:

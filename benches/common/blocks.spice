@@ -39,8 +39,8 @@ vsweep_back sweep_back 0 0
 .param input_common=0.6
 vsum_sourcep sum_sourcep 0 dc {input_common} ac 0.5
 vsum_sourcen sum_sourcen 0 dc {input_common} ac 0.5 180
-esum_sweepp sum_drivep sum_sourcep sweep sweep_back 0.5
-esum_sweepn sum_driven sum_sourcen sweep sweep_back -0.5
+esum_sweepp sum_drivep sum_sourcep sweep sweep_back 0.4
+esum_sweepn sum_driven sum_sourcen sweep sweep_back -0.4
 rsum_sourcep sum_drivep sum_inp 1k
 rsum_sourcen sum_driven sum_inn 1k
 vsum_bpp sum_bpp common dc 0 ac 0
