@@ -16,8 +16,8 @@ import sequence
 
 ROOT = sequence.ROOT
 BOLTZMANN = 1.380649e-23
-# an output limit where the sweep gave none, far beyond any swing
-UNCLIPPED = 10.0
+# where the sweep gives no output limit, the model clips at the swing over which the cell's curve is known
+UNCLIPPED = 1.0
 
 
 def phasor(text, name):
@@ -93,8 +93,8 @@ def mismatched(header):
     return re.search(r"(?im)^\s*\.param\s+mc_mm_switch\s*=\s*1\b", pathlib.Path(header).read_text()) is not None
 
 
-def startup(path, release=1.0025e-6, tolerance=10e-3):
-    """Time from RUN's rise until every output's common mode stays within tolerance of VCM."""
+def startup(path, release=1.0025e-6, tolerance=10e-3, window=0.05):
+    """Time from RUN's rise until every output's common mode stays within tolerance of where it ends, near VCM."""
     time, vectors = measure.read_wrdata(path, 8)
     run, outputs, vcm = vectors[0], vectors[1:7], vectors[7]
     # run_on swings to VDDA, at least 3.0 V
@@ -104,11 +104,15 @@ def startup(path, release=1.0025e-6, tolerance=10e-3):
         raise measure.MeasureError(f"{path}: VCM ends at {vcm[-1]:.4g} V, off its 0.6 V working point")
     worst = 0.0
     for plus, minus in zip(outputs[0::2], outputs[1::2]):
-        off = np.abs((plus + minus) / 2 - vcm) > tolerance
-        if off[-1]:
-            raise measure.MeasureError(f"{path}: an output's common mode is off VCM at the end")
+        # a lone block's common mode ends some mV off VCM under mismatch
+        away = (plus + minus) / 2 - vcm
+        if abs(away[-1]) > window:
+            raise measure.MeasureError(f"{path}: an output's common mode ends {away[-1] * 1e3:.3g} mV off VCM")
+        off = np.abs(away - away[-1]) > tolerance
         if off.any():
             worst = max(worst, time[np.nonzero(off)[0][-1] + 1])
+    if worst > time[-1] - 2e-6:
+        raise measure.MeasureError(f"{path}: an output's common mode still moves within 2 us of the end")
     return max(worst - release, 0.0)
 
 
@@ -183,16 +187,18 @@ def blocks(search, sweeps):
     weight_input, _ = weight(phasor(text, "summer_input"), -1, "input")
     weight_band, _ = weight(phasor(text, "summer_band"), 1, "band-pass")
     weight_low, summer_lag = weight(phasor(text, "summer_low"), -1, "low-pass")
-    # q comes from a 1 mV step, where a linear cell with no limit serves
+    # q comes from a 1 mV step, where a linear cell serves
     k2 = k3 = k4 = k5 = 0.0
     limit = dict.fromkeys(("hp", "bp", "lp"), (UNCLIPPED, math.nan))
+    measured = False
     if sweeps:
         drive, vectors = sweep(folder)
         k2, k3, k4, k5 = cell_curve(drive, vectors)
         try:
             limit = limits(drive, vectors)
+            measured = True
         except measure.MeasureError as error:
-            print(f"note: {error}, so the model runs unclipped and gives no dynamic range")
+            print(f"note: {error}, so the model clips at the cell's fitted {UNCLIPPED:g} V and gives no dynamic range")
     # the lone summer's output is its op-amp's offset times its noise gain, and the input's common mode adds to it
     alone = sequence.figure(text, "summer_alone_v")
     parameters = {
@@ -229,7 +235,7 @@ def blocks(search, sweeps):
              "band": -parameters["offset_band_v"], "low": b * parameters["offset_low_v"]}
     for name, value in parts.items():
         print(f"offset_lp_{name}_mv = {1e3 * value / c + 0.0:.6g}")
-    return parameters, vtune, f0, nodesets
+    return parameters, vtune, f0, nodesets, measured
 
 
 def logged(folder, name):
@@ -265,7 +271,7 @@ def main(part):
         raise sequence.BenchError(f"no part {part}, only full or q")
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     search = sequence.simulate("search", "search.sp", {})
-    parameters, vtune, f0, nodesets = blocks(search, part == "full")
+    parameters, vtune, f0, nodesets, measured = blocks(search, part == "full")
     if part == "full":
         sequence.simulate("start", "model_start.sp", {"vtune": vtune, "enabled": 0}, nodesets)
         parameters["startup_s"] = startup(str(folder / "start.txt"))
@@ -288,7 +294,7 @@ def main(part):
             run_model(path, measurement)
         except (sequence.BenchError, subprocess.TimeoutExpired) as error:
             print(f"note: the model's {measurement} part failed, so it gives no figure: {error}")
-    if parameters["limit_hp_v"] == UNCLIPPED:
+    if not measured:
         return
     try:
         noise(path)

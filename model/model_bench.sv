@@ -59,7 +59,8 @@ module model_bench #(
     #(run_at_s * 1e9) timed_run = 1'b1;
   end
 
-  // or the control logic, with the wakeup bench's clock, reset and power-down release
+  // or the control logic, with the wakeup bench's clock, reset and power-down release,
+  // each edge at the middle of that bench's 5 ns ramp
   tonebiquad_ctrl control (
       .clk(clock),
       .rst_n(reset_n),

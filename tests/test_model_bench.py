@@ -150,6 +150,14 @@ class ParameterTest(unittest.TestCase):
             wrdata(path, time, enable, settled, settled, late, late, settled + 0.1, settled + 0.1, vcm)
             with self.assertRaises(measure.MeasureError):
                 model.startup(str(path))
+            # a common mode that ends 13 mV off VCM counts from where it ends
+            wrdata(path, time, enable, settled, settled, late + 0.013, late + 0.013, settled, settled, vcm)
+            self.assertAlmostEqual(model.startup(str(path)), 6e-6 - 1.0025e-6, delta=2e-8)
+            # one still moving at the end
+            drifting = settled + np.where(time > 14.5e-6, 0.02, 0.0)
+            wrdata(path, time, enable, drifting, drifting, late, late, settled, settled, vcm)
+            with self.assertRaises(measure.MeasureError):
+                model.startup(str(path))
             wrdata(path, time, np.zeros_like(time), settled, settled, late, late, settled, settled, vcm)
             with self.assertRaises(measure.MeasureError):
                 model.startup(str(path))
