@@ -63,13 +63,13 @@ def cell_curve(drive, vectors, swing=1.0):
 
 
 def limits(drive, vectors, floor=0.1):
-    """Each output's differential limit, the largest it reaches while it works, and its lower side's least voltage there.
+    """The summer's differential limit, the largest it reaches while it works, and its lower side's least voltage there.
 
-    A lone integrator driven past its limit may latch with both sides high, and such points are left out. The
-    output must have stopped following the sweep, by latching or by flattening, with its lower side under floor.
+    Points where the output latches with both sides high are left out. The output must have stopped following the
+    sweep, by latching or by flattening, with its lower side under floor.
     """
     found = {}
-    for name, plus, minus in (("hp", vectors[2], vectors[3]), ("bp", vectors[4], vectors[5]), ("lp", vectors[6], vectors[7])):
+    for name, plus, minus in (("hp", vectors[2], vectors[3]),):
         output, lower = plus - minus, np.minimum(plus, minus)
         middle = np.argmin(np.abs(drive))
         working = lower < (plus[middle] + minus[middle]) / 2
@@ -85,6 +85,27 @@ def limits(drive, vectors, floor=0.1):
                 raise measure.MeasureError(f"the {name} output does not reach its limit within the sweep, its lower side at "
                                            f"{lower[last]:.3g} V")
             ends.append((abs(output[last]), lower[last]))
+        found[name] = (min(ends)[0], min(lowest for _, lowest in ends))
+    return found
+
+
+def integrator_limits(folder, floor=0.1):
+    """Each integrator's differential limit, twice VCM less the least voltage of its lower side, from the tone each way.
+
+    The lower side must reach floor and stop there while the upper side goes on, which shows the output at its limit.
+    """
+    found = {}
+    for index, name in ((0, "bp"), (2, "lp")):
+        ends = []
+        for side in ("up", "down"):
+            _, vectors = measure.read_wrdata(str(folder / f"limit_{side}.txt"), 5)
+            plus, minus, vcm = vectors[index], vectors[index + 1], vectors[4]
+            lower, upper = np.minimum(plus, minus), np.maximum(plus, minus)
+            fall, rise = vcm[-1] - lower.min(), upper.max() - vcm[-1]
+            if lower.min() > floor or rise < 1.2 * fall:
+                raise measure.MeasureError(f"the {name} output does not reach its limit in the tone, its lower side at "
+                                           f"{lower.min():.3g} V and its upper side {rise:.3g} V above VCM")
+            ends.append((2 * fall, lower.min()))
         found[name] = (min(ends)[0], min(lowest for _, lowest in ends))
     return found
 
@@ -195,7 +216,8 @@ def blocks(search, sweeps):
         drive, vectors = sweep(folder)
         k2, k3, k4, k5 = cell_curve(drive, vectors)
         try:
-            limit = limits(drive, vectors)
+            limit.update(limits(drive, vectors))
+            limit.update(integrator_limits(folder))
             measured = True
         except measure.MeasureError as error:
             print(f"note: {error}, so the model clips at the cell's fitted {UNCLIPPED:g} V and gives no dynamic range")

@@ -119,6 +119,15 @@ if sweeps_on > 0.5
   wrdata sweep_up.txt i(vcell_x) - i(vcell_y) v(cell_v1) - v(cell_v2) v(sum_outp) v(sum_outn) v(band_outp) v(band_outn) v(low_outp) v(low_outn)
   dc vsweep_back 0 1.3 0.05
   wrdata sweep_down.txt i(vcell_x) - i(vcell_y) v(cell_v1) - v(cell_v2) v(sum_outp) v(sum_outn) v(band_outp) v(band_outn) v(low_outp) v(low_outn)
+* the integrators' limits from half a period of the tone each way, since a lone integrator's dc sweep
+* latches once its common-mode sense runs out, far inside the swing that the filter reaches at f0
+  save band_outp band_outn low_outp low_outn vcm
+  alter vlimit_sign dc = 1
+  tran 10n 6u
+  wrdata limit_up.txt v(band_outp) v(band_outn) v(low_outp) v(low_outn) v(vcm)
+  alter vlimit_sign dc = -1
+  tran 10n 6u
+  wrdata limit_down.txt v(band_outp) v(band_outn) v(low_outp) v(low_outn) v(vcm)
 end
 
 echo vcm_v = $&vcm_v

@@ -69,23 +69,19 @@ class ParameterTest(unittest.TestCase):
             for found, expected in ((k2, 0.03), (k3, -0.2), (k4, 0.01), (k5, -0.05)):
                 self.assertAlmostEqual(found, expected, delta=1e-9)
             found = model.limits(swept, vectors)
+            self.assertEqual(list(found), ["hp"])
             self.assertAlmostEqual(found["hp"][0], 0.9, places=9)
-            self.assertAlmostEqual(found["bp"][0], 1.1, places=9)
-            self.assertAlmostEqual(found["lp"][0], 1.0, places=9)
-            self.assertAlmostEqual(found["bp"][1], 0.6 - 0.55, places=9)
             self.assertAlmostEqual(found["hp"][1], 0.05, places=9)
             # the lower of the two sides is the limit
             uneven = tuple(np.where(drive >= 0, high, low) for high, low in zip(self.outputs(drive, 1.2), self.outputs(drive, 0.8)))
-            self.sweep_files(folder, drive, [current, voltage, *hp, *uneven, *lp])
-            self.assertAlmostEqual(model.limits(*model.sweep(folder))["bp"][0], 0.8, places=9)
-            self.sweep_files(folder, drive, [current, voltage, *hp, *lp, *uneven])
-            self.assertAlmostEqual(model.limits(*model.sweep(folder))["lp"][0], 0.8, places=9)
+            self.sweep_files(folder, drive, [current, voltage, *uneven, *bp, *lp])
+            self.assertAlmostEqual(model.limits(*model.sweep(folder))["hp"][0], 0.8, places=9)
             # a latched point, both sides high, is left out
-            latched = [np.where(np.abs(drive) > 1.15, 3.3, side) for side in bp]
-            self.sweep_files(folder, drive, [current, voltage, *hp, *latched, *lp])
-            self.assertAlmostEqual(model.limits(*model.sweep(folder))["bp"][0], 1.1, places=9)
+            latched = [np.where(np.abs(drive) > 1.15, 3.3, side) for side in self.outputs(drive, 1.1)]
+            self.sweep_files(folder, drive, [current, voltage, *latched, *bp, *lp])
+            self.assertAlmostEqual(model.limits(*model.sweep(folder))["hp"][0], 1.1, places=9)
             # an output whose lower side never nears VSSA has not reached its limit
-            self.sweep_files(folder, drive, [current, voltage, *hp, *self.outputs(drive, 1.1, low=0.3), *lp])
+            self.sweep_files(folder, drive, [current, voltage, *self.outputs(drive, 1.1, low=0.3), *bp, *lp])
             with self.assertRaises(measure.MeasureError):
                 model.limits(*model.sweep(folder))
             self.sweep_files(folder, drive, [-current, voltage, *hp, *bp, *lp])
@@ -102,6 +98,38 @@ class ParameterTest(unittest.TestCase):
             (folder / "sweep_up.txt").unlink()
             with self.assertRaises(measure.MeasureError):
                 model.sweep(folder)
+
+    def tone_files(self, folder, band_low, low_low, band_stop=True):
+        """Half a period each way, the lower side falling toward its least value and the upper side going on."""
+        time = np.linspace(0, 6e-6, 601)
+        swing = 0.9 * (1 - np.cos(2 * np.pi * 100e3 * time))
+        vcm = np.full_like(time, 0.6)
+        for side, sign in (("up", 1), ("down", -1)):
+            columns = []
+            for low, stops in ((band_low, band_stop), (low_low, True)):
+                lower = np.maximum(0.6 - swing / 2, low) if stops else 0.6 - swing / 2
+                upper = 0.6 + swing - (0.6 - lower)
+                columns += [upper, lower] if sign > 0 else [lower, upper]
+            wrdata(folder / f"limit_{side}.txt", time, *columns, vcm)
+
+    def test_integrator_limits(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            self.tone_files(folder, 0.04, 0.05)
+            found = model.integrator_limits(folder)
+            self.assertAlmostEqual(found["bp"][0], 2 * 0.56, places=9)
+            self.assertAlmostEqual(found["lp"][0], 2 * 0.55, places=9)
+            self.assertAlmostEqual(found["bp"][1], 0.04, places=9)
+            # a lower side that stops short of VSSA, or one that never stops, is no limit
+            self.tone_files(folder, 0.2, 0.05)
+            with self.assertRaises(measure.MeasureError):
+                model.integrator_limits(folder)
+            self.tone_files(folder, 0.04, 0.05, band_stop=False)
+            with self.assertRaises(measure.MeasureError):
+                model.integrator_limits(folder)
+            (folder / "limit_down.txt").unlink()
+            with self.assertRaises(measure.MeasureError):
+                model.integrator_limits(folder)
 
     def test_mismatch_from_header(self):
         with tempfile.TemporaryDirectory() as folder:
