@@ -244,8 +244,9 @@ def blocks(search, sweeps):
         "limit_bp_v": limit["bp"][0],
         "limit_lp_v": limit["lp"][0],
     }
-    for name, (_, lowest) in limit.items():
+    for name, (reached, lowest) in limit.items():
         if math.isfinite(lowest):
+            print(f"limit_{name}_v = {reached:.6g}")
             print(f"{name}_lowest_v = {lowest:.6g}")
     if not mismatched(os.environ["SIGNOFF_HEADER"]):
         print(f"note: no mismatch in this run, so the cells are symmetric; their measured even orders "

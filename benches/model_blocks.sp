@@ -122,10 +122,10 @@ if sweeps_on > 0.5
 * the integrators' limits from half a period of the tone each way, since a lone integrator's dc sweep
 * latches once its common-mode sense runs out, far inside the swing that the filter reaches at f0
   save band_outp band_outn low_outp low_outn vcm
-  alter vlimit_sign dc = 1
+  alter vswing_sign dc = 1
   tran 10n 6u
   wrdata limit_up.txt v(band_outp) v(band_outn) v(low_outp) v(low_outn) v(vcm)
-  alter vlimit_sign dc = -1
+  alter vswing_sign dc = -1
   tran 10n 6u
   wrdata limit_down.txt v(band_outp) v(band_outn) v(low_outp) v(low_outn) v(vcm)
 end

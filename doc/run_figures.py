@@ -15,6 +15,14 @@ FIGURES = [
     ("model", "vn_bp_ideal_uv", "ideal biquad, cells alone", "uVrms", "noise"),
     ("model", "cell_noise_ratio", "cell noise over 4kT(ga + gb)", "", "noise"),
     ("model", "dr_bp_db", "model's dynamic range", "dB", "noise"),
+    ("tune", "q", "Q, transistors (row q)", "", "model"),
+    ("model", "q", "Q, model", "", "model"),
+    ("thd", "thd_db", "LP THD at 1 Vpp and 10 kHz, transistors (row thd)", "dB", "model"),
+    ("model", "thd_lp_db", "LP THD at 1 Vpp and 10 kHz, model", "dB", "model"),
+    ("wakeup", "t_wake_us", "wake-up, transistors (row wakeup)", "us", "model"),
+    ("model", "t_wake_us", "wake-up, model, the later case", "us", "model"),
+    ("model", "limit_hp_v", "HP limit in the model, differential", "V", "model"),
+    ("model", "limit_bp_v", "BP limit in the model, differential", "V", "model"),
     ("wakeup", "t_wake_zero_us", "wake-up, zero input", "us", "wakeup"),
     ("wakeup", "t_wake_offset_us", "wake-up, 15 mV at LP", "us", "wakeup"),
     ("wakeup", "output_least_v", "least output after RUN", "V", "wakeup"),
@@ -57,7 +65,7 @@ def read(path):
 def render(path):
     values = read(path)
     lines = [HEADING, f"The figures come from {results_table.identity(path)}.", ""]
-    for table in ("noise", "wakeup"):
+    for table in ("noise", "wakeup", "model"):
         lines += [f".. {table}", "", ".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
         lines += [f"     - {corner}" for corner in results_table.CORNERS]
         for bench, name, label, unit, where in FIGURES:

@@ -33,9 +33,9 @@ ecommon common 0 vcm 0 1
 * one sweep drives every block to its output limits and the lone cell over 1 V, zero elsewhere
 vsweep sweep 0 0
 vsweep_back sweep_back 0 0
-* a 100 kHz tone of 0.9 V differential into each integrator from rest, which limit_sign turns on and turns round
-vlimit limit 0 dc 0 sin(0 0.45 100k)
-vlimit_sign limit_sign 0 dc 0
+* a 100 kHz tone of 0.9 V differential into each integrator from rest, which swing_sign turns on and turns round
+vswing_tone swing_tone 0 dc 0 sin(0 0.45 100k)
+vswing_sign swing_sign 0 dc 0
 
 * summer, its input from 0.6 V through the filter's 1 kohm a side, band-pass and low-pass inputs at vcm,
 * loaded by the band-pass integrator's cell and 5 pF a side
@@ -60,8 +60,8 @@ csum_n sum_outn 0 5p
 * damping cells and 5 pF a side
 vband_p band_inp band_limitp dc 0 ac 0.5
 vband_n band_inn band_limitn dc 0 ac 0.5 180
-bband_limitp band_limitp common v=v(limit)*v(limit_sign)
-bband_limitn band_limitn common v=-v(limit)*v(limit_sign)
+bband_limitp band_limitp common v=v(swing_tone)*v(swing_sign)
+bband_limitn band_limitn common v=-v(swing_tone)*v(swing_sign)
 vband_x band_x 0 0.6
 vband_y band_y 0 0.6
 xband_next band_outp band_outn band_x band_y vtune_i vb_i 0 tbq_czarnul
@@ -79,8 +79,8 @@ eband_holdn band_holdn xband.vgp sweep sweep_back -0.5
 * low-pass integrator, its input at vcm but for the tone, loaded by the summer's two G5 cells and 5 pF a side
 vlow_p low_inp low_limitp dc 0 ac 0.5
 vlow_n low_inn low_limitn dc 0 ac 0.5 180
-blow_limitp low_limitp common v=v(limit)*v(limit_sign)
-blow_limitn low_limitn common v=-v(limit)*v(limit_sign)
+blow_limitp low_limitp common v=v(swing_tone)*v(swing_sign)
+blow_limitn low_limitn common v=-v(swing_tone)*v(swing_sign)
 vlow_x low_x 0 0.6
 vlow_y low_y 0 0.6
 xlow_next_a low_outp low_outn low_x low_y vtune_i vb_i 0 tbq_czarnul
