@@ -284,24 +284,36 @@ stand on the pending list in ``signoff/pending``.
      - With the summer's LP cell missing, model_f0 still passed and the model's DR read a
        met 70.4 dB.
      - the specification's model fault not built
-     - MODEL_Q_FIX
-     - MODEL_Q_COVER
+     - The model's Q is the project row model_q, 9 to 11 at every corner, from a short
+       bench of the blocks that Q needs and then the model (``benches/model.py q``). The
+       planted fault summer_low_cell_missing is aimed at it.
+     - model_q bench, row model_q at every corner, and the fault
+       summer_low_cell_missing, which the sign-off runs at every corner
    * - D9
      - The model's wake-up was 18 to 20 us against the transistors' 78 to 80 us.
      - a model figure 4 times off
-     - MODEL_WAKE_FIX
-     - MODEL_WAKE_COVER
+     - The model wakes through the control logic's counts, its states start after
+       the lone blocks' start-up delay, and it rings down from the wakeup bench's two
+       cases, zero input and 16.7 mV, taking the later.
+     - model bench figure t_wake_us beside row wakeup in the datasheet's model table,
+       and ``tests/test_model.py`` against the linear ring-down
    * - D10
      - The model's HD2 was always about 0 and its HD3 -60.4 dB against the transistors'
        -72.6 dB.
      - THD and DR from the model not the circuit's
-     - MODEL_THD_FIX
-     - MODEL_THD_COVER
+     - The cell's curve is fitted to fifth order over the swing used, the summer
+       inverts its G6 cells, HD2 comes only from a sample's mismatch, and each output clips
+       at its measured limit.
+     - model bench figure thd_lp_db beside row thd in the datasheet's model table,
+       and ``tests/test_model.py``, where the third harmonic at 1 % is a listed miss of its
+       first-order estimate
    * - D11
      - The model's offset came from the whole filter and was always 0 with no mismatch.
      - the offset parameter not from a block
-     - MODEL_OFFSET_FIX
-     - MODEL_OFFSET_COVER
+     - Each op-amp's input offset from the lone blocks of the same sample, times
+       its gain to LP, plus the input common-mode term.
+     - ``make model_offset``, five samples at tt beside the offset bench, once, outside
+       CI, recorded in the design notes (Model)
    * - D12
      - The logic bench overrode N1 and N2, so the RTL's own defaults were never checked.
      - a slip in the delivered RTL passes
