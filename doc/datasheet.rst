@@ -224,16 +224,38 @@ Model
 
 ``model/tonebiquad_model.sv`` is a real-number SystemVerilog model of the filter for
 Icarus Verilog 13, with the ports bias_en, run, in_diff (real, V) and hp, bp, lp (real,
-differential V). It reads its parameters from the file named by ``+model_params=FILE``:
-unity_band_hz, unity_low_hz, excess_band_s, excess_low_s, weight_input, weight_band,
-weight_low, offset_lp_v, cell_k2_per_v, cell_k3_per_v2 and startup_s. The model bench
-writes such a file for its corner from block simulations, and
-``python3 model/run_model.py FILE --measure f0 thd wake --work DIR`` prints the model's
-f0, Q, gains, THD points and wake-up time. ``make model`` runs it at the ideal parameters.
+differential V). It reads its parameters from the file named by ``+model_params=FILE``.
 
-The model's f0 lies 0.16 to 0.32 % from the transistors' over the corners (row
-model_f0). It has no clipping and no noise, so its THD points above 1 Vpp lie where the real
-outputs near their swing limit.
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - unity_band_hz, unity_low_hz
+     - each integrator's unity-gain frequency
+   * - excess_band_s, excess_low_s
+     - each integrator's excess delay, the summer's lag added to the band-pass one
+   * - weight_input, weight_band, weight_low
+     - the summer's gains from the input, BP and LP
+   * - offset_summer_v, offset_input_v, offset_band_v, offset_low_v
+     - each op-amp's input offset and the input common-mode term
+   * - cell_k2_per_v to cell_k5_per_v4
+     - the cell's current over its conductance, second to fifth order
+   * - limit_hp_v, limit_bp_v, limit_lp_v
+     - each output's differential limit
+   * - startup_s
+     - the blocks' start-up delay after RUN
+
+The model bench writes such a file for its corner from block simulations, and
+``python3 model/run_model.py FILE --measure f0 thd wake lowpass --work DIR`` prints the
+model's f0, Q, gains, THD points, wake-up time and LP THD. ``make model`` runs it at the
+ideal parameters. The model's f0 lies within the row model_f0 of the transistors', and
+its own Q is the row model_q. With no mismatch the cells are symmetric and the model has
+no HD2, and it says so.
+
+.. include:: run_figures.rst
+   :start-after: .. model
+   :end-before: .. end of model
 
 Layout
 ------
