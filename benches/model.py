@@ -18,6 +18,9 @@ ROOT = sequence.ROOT
 BOLTZMANN = 1.380649e-23
 # where the sweep gives no output limit, the model clips at the swing over which the cell's curve is known
 UNCLIPPED = 1.0
+# the q part's point, the search's start, with the blocks taken at the filter's aim
+POINT_VTUNE = 2.6
+POINT_F0_HZ = 100e3
 
 
 def phasor(text, name):
@@ -293,7 +296,13 @@ def main(part):
     if part not in ("full", "q"):
         raise sequence.BenchError(f"no part {part}, only full or q")
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    search = sequence.simulate("search", "search.sp", {})
+    if part == "full":
+        search = sequence.simulate("search", "search.sp", {})
+    else:
+        # q is set by the cells' ratios and hardly moves with VTUNE, so a fixed point serves, and a fault that
+        # moves f0 out of the tuning range still leaves the model a Q
+        sequence.simulate("point", "model_point.sp", {"vtune": POINT_VTUNE})
+        search = f"tuned_vtune = {POINT_VTUNE}\ntuned_f0_hz = {POINT_F0_HZ}\n"
     parameters, vtune, f0, nodesets, measured = blocks(search, part == "full")
     if part == "full":
         sequence.simulate("start", "model_start.sp", {"vtune": vtune, "enabled": 0}, nodesets)
@@ -306,12 +315,12 @@ def main(part):
     for name, value in parameters.items():
         print(f"parameter {name} {value:.6g}")
     model = run_model(path, "f0")
+    if part == "q":
+        return
     model_f0 = sequence.figure(model, "f0_hz")
     print(f"f0_err_pct = {100 * abs(model_f0 - f0) / f0:.6g}")
     print(f"model_f0_hz = {model_f0:.6g}")
     print(f"transistor_f0_hz = {f0:.6g}")
-    if part == "q":
-        return
     for measurement in ("wake", "lowpass"):
         try:
             run_model(path, measurement)
