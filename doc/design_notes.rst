@@ -908,68 +908,85 @@ reach BP through the enable lines.
 Model
 -----
 
-``model/tonebiquad_model.sv`` is the KHN state equations at a fixed 10 ns step: the summer
-forms HP from the input, BP and LP with its three weights, and each integrator integrates
-its input at its unity-gain frequency after its excess delay. Every signal passes the
-cells' residual nonlinearity v + k2 v^2 + k3 v^3 on its way into a weight or an
-integrator, the op-amps' offset enters at the summer so that LP settles to offset_lp_v,
-and the states stay at zero until startup_s after RUN.
+``model/tonebiquad_model.sv`` is the KHN state equations at a fixed 10 ns step. At the
+summer's virtual ground the currents of the input, BP and LP cells, each through the
+cell's curve v (1 + k2 v + k3 v^2 + k4 v^3 + k5 v^4), balance the current of its G6 cells,
+and the model finds HP as the inverse of that curve by two Newton steps from the last
+step's answer, since G6 sits in the feedback. Each integrator integrates its input
+through the same curve at its unity-gain frequency after its excess delay. Each op-amp's
+input offset enters at its own virtual ground, the input common-mode term at the summer,
+and every output clips at its limit. The states stay at zero until the control logic's
+RUN and then for startup_s.
 
-The model bench (``benches/model.py``) takes its parameters at the corner from the blocks
+The model bench (``benches/model.py``) takes the parameters at the corner from the blocks
 alone (``benches/model_blocks.sp``, ``benches/model_start.sp``), each loaded as in the
-filter, at the VTUNE that its own search finds for the whole filter.
+filter and placed first in the netlist in the filter's device order, so that a mismatch
+sample draws each device as it does in the filter.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - From
-     - tt
-   * - unity_band_hz, unity_low_hz
+   * - unity_band_hz, unity_low_hz, excess_band_s, excess_low_s
      - each extracted integrator alone at the filter's f0, with a 1e6 H choke across its
-       capacitors that gives it an operating point and nothing at 100 kHz
-     - 99.77 and 99.75 kHz
-   * - excess_band_s, excess_low_s
-     - the same integrators' phase lag at f0, the summer's lag on its LP path added to
-       the band-pass integrator's, where it acts in the loop
-     - 17.1 and 4.9 ns
+       capacitors that gives it an operating point and nothing at 100 kHz; the summer's
+       lag on its LP path is added to the band-pass integrator's delay, where it acts in
+       the loop
    * - weight_input, weight_band, weight_low
      - the summer alone, each input driven in turn at f0
-     - 1.056, 0.1121, 1.000
-   * - offset_lp_v
-     - the whole filter's LP at its operating point
-     - 0 V without mismatch
-   * - cell_k2_per_v, cell_k3_per_v2
-     - one unit cell swept over 1 Vpp differential into 0.6 V, a fifth-order fit
-     - 2e-15 per V, -0.0956 per V2
+   * - offset_summer_v, offset_band_v, offset_low_v
+     - each block's output at its operating point with its input at VCM, over its noise
+       gain
+   * - offset_input_v
+     - the summer's output with its input at the benches' 0.6 V less that with its input
+       at VCM
+   * - cell_k2_per_v to cell_k5_per_v4
+     - one unit cell swept over +-1 V differential into 0.6 V, a fifth-order fit; with no
+       mismatch the even orders are numerical and set to 0
+   * - limit_hp_v
+     - the summer swept at dc until its lower side stops under 0.1 V
+   * - limit_bp_v, limit_lp_v
+     - each integrator driven for half a period of a 100 kHz tone each way, twice VCM less
+       its lower side's least voltage
    * - startup_s
-     - the blocks enabled at 1 us, until every output common mode stays within 10 mV of
-       VCM
-     - 8.1 us
+     - the blocks with the bias on and RUN at 1 us, until every output common mode stays
+       within 10 mV of where it ends
 
-The lone blocks start from the whole filter's operating point at the same corner and
-VTUNE, which the bench's search leaves in ``filter_op.txt``, mapped onto their nets. With
-no nodesets, and at ss_cold and ss_hot with the typical ones, ngspice's gmin stepping
-found the lone integrators' op-amps latched at VDDA, and the bench stopped on their output
-common mode.
+A lone integrator swept at dc latches with both outputs at VDDA once its differential
+output passes about 0.72 V at tt, where its lower side is still at 0.23 V: its common-mode
+sense runs out and the common-mode loop folds. The filter at f0 swings much further, since
+the common-mode loop is too slow to fold within a half period, so the sweep cannot give
+the integrators' limit. Half a period of a tone from rest drives the lower side to 0.04 V,
+where it stops, while the upper side goes on to 1.76 V. These figures come from a copy of
+the tt blocks deck of the model bench, run once by hand with the sweep in 5 mV steps and
+the tone added. The model clips each integrator at twice VCM less that least voltage and
+the summer at its dc limit, both in the table below.
 
-At tt the model gives f0 99.81 kHz against the transistors' 100.04 kHz at the same VTUNE,
-0.23 % apart, Q 10.16 against 10.12 and a centre gain of 10.74 against 10.77. The summer's
-damping path lags 0.060 rad at f0, against 0.0075 rad on its LP path, from the series
-chains of the damping cells. The model has no parameter for it. It moves f0 by about
-weight_band times half that lag, 0.3 %, and Q hardly at all.
+The model's Q is also the project row model_q, from a short bench
+(``benches/model.py q``) of the blocks that Q needs at VTUNE 2.6 V and the whole filter's
+operating point there, without the search. Q is set by the cells' ratios and hardly moves
+with VTUNE: at tt it is 10.24 there against 10.16 at the tuned 2.57 V. With the summer's
+LP cell missing the whole filter's f0 falls out of the tuning range at ss_hot, so a bench
+that searched would stop with no figure. At 2.6 V the model's Q is 6.41 at ss_hot with the
+fault. Those two figures come from ``signoff sim signoff/tonebiquad.toml model_q`` on
+commit f277988 (2026-12-26), the second in a scratch copy with the fault's patch applied.
 
-The dynamic range is the model's BP amplitude at 1 % THD, over the integrated BP noise
-with the cells corrected, both at the corner. At tt the model reaches 1 % THD at
-1.66 Vpp and -50 dB at 0.93 Vpp, and the dynamic range is 68.4 dB against the 70 dB
-stretch row. Beyond about 2.9 Vpp the model's cubic cell no longer settles into a steady
-tone, and the THD search counts such a point as above its threshold. The model has no
-clipping, so its 1 % point lies where the real HP output would already clip.
+The model's figures beside the transistors' rows at each corner of the sign-off run:
 
-These figures come from ``signoff sim signoff/tonebiquad.toml model --corner tt --samples 0``.
-In the clean-clone sign-off run the model's f0 lay 0.227, 0.164, 0.324 and 0.278 % from
-the transistors' at tt, ss_cold, ss_hot and ff_hot, and the dynamic range was 68.4, 68.8,
-69.6 and 67.7 dB. The stretch row stays unmet, and no attempt was made to raise it.
+.. include:: run_figures.rst
+   :start-after: .. model
+   :end-before: .. end of model
+
+MODEL_OFFSET_TABLE
+
+The model's Q and wake-up follow the transistors' closely at every corner, and its
+wake-up is the sequence's 10 us plus the ring-down of the bench's offset case, as the
+wakeup bench measures it. Its LP THD follows the cell's fitted curve alone and leaves out
+the op-amps' own distortion: it lies under the transistors' at tt and at the hot corners,
+and above at ss_cold, where the cell's cubic term is largest. The dynamic range is the
+model's BP level at 1 % THD over the integrated BP
+noise with the cells corrected; the transistors' is in Dynamic range below.
 
 Logic and flow
 --------------

@@ -140,3 +140,12 @@ order in which they were met. The notes on the present design are in ``doc/desig
      - The unpowered replica integrator's sources fix both its virtual ground and its
        output, which an ideal op-amp ties together, so the matrix was singular.
      - The replica was left out of that scratch run.
+   * - The model gave no dynamic range at tt once it clipped at measured limits.
+     - A lone integrator swept at dc latched with both outputs at VDDA at 0.72 V
+       differential, before its lower side neared VSSA, where its common-mode sense runs
+       out.
+     - The integrators' limits come from half a period of a tone at f0 each way.
+   * - The summer_low_cell_missing fault was not caught in the sign-off run.
+     - With the LP cell missing, f0 falls out of the tuning range at ss_hot, so the model's
+       Q bench stopped at its search with no figure.
+     - The model's Q bench takes the blocks at VTUNE 2.6 V without a search.

@@ -54,7 +54,11 @@ is not yet built stands as not run, with its reason from `signoff/pending`.
 <!-- results table, written by make datasheet from doc/values.csv with doc/results_table.py -->
 <!-- end of the results table -->
 
-RESULTS_PROSE
+Every binding row of the specification is met at every corner of the lock. The stretch
+row dynamic_range, the model's BP level at 1 % THD over the integrated noise, is missed at
+some corners, as the table shows, and the design notes give the transistors' own figure
+beside it. The four rows of the on-chip tuning loop stand pending, since the loop is not
+built yet, and so do its cells.
 
 ## Sign-off
 
