@@ -1,8 +1,3 @@
-"""Prints a table of figures from a signoff sim run, a corner a line and a figure a column.
-
-It reads every log of each nominal corner's run folder (deck, post script or command), so it
-also collects figures that no row of the specification judges.
-"""
 import pathlib
 import re
 import sys

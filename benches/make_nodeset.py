@@ -1,12 +1,3 @@
-"""Writes the .nodeset files that start the benches' operating points near the typical one.
-
-The filter's dc loop holds three high-gain op-amps and a latch state of the op-amps at
-VDDA, so a bench starts from a typical operating point rather than from zero. The point is
-solved here from the very netlist that the sign-off simulates: the schematics of the cells,
-and the extracted netlist of every cell that signoff/tonebiquad.toml gives a layout, so
-each nodeset names only nets that exist. The solve must converge as a true operating point,
-never through ngspice's short transient fallback.
-"""
 import os
 import pathlib
 import re
@@ -14,6 +5,9 @@ import subprocess
 import sys
 import tempfile
 import tomllib
+
+# start each bench near the typical point, since the dc loop has a latch state at VDDA;
+# solve it from the netlist that the sign-off simulates, never through the transient fallback
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent

@@ -1,12 +1,3 @@
-"""Saturation margin of every op-amp device and the triode margin at full swing, with VCM raised.
-
-The tune bench's full-swing transient (every output at 1 Vpp differential at f0) is run
-once more with every op-amp device's vds and vdsat saved. The switches of the power-down
-and enable paths and the integrators' triode nulling devices are left out, since they sit
-in triode by design. VCM is raised by a current into its divider, standing for its +3 sigma
-value under mismatch. Run it on the schematic (signoff sim --schematic), where the devices
-keep their names.
-"""
 import os
 import pathlib
 import re
@@ -14,6 +5,8 @@ import sys
 
 import measure
 import sequence
+
+# run on the schematic (signoff sim --schematic), where the devices keep their names
 
 HERE = pathlib.Path(__file__).resolve().parent
 STAGES = {"summer": ("xdut.xcore.xsummer.xopamp", "tbq_opamp_summer"),

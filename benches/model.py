@@ -1,7 +1,3 @@
-"""Takes the model's parameters from block simulations at the corner, runs the model and compares its f0.
-
-The noise part runs last, so that a failed noise-cell check leaves f0_err_pct standing.
-"""
 import math
 import os
 import pathlib
@@ -328,6 +324,7 @@ def main(part):
             print(f"note: the model's {measurement} part failed, so it gives no figure: {error}")
     if not measured:
         return
+    # last, so that a failed noise-cell check leaves f0_err_pct standing
     try:
         noise(path)
     except (sequence.BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:

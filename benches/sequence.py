@@ -1,9 +1,3 @@
-"""Runs a bench whose transient carries the control logic.
-
-d_cosim starts Icarus once for each ngspice process, so the logic only acts in the first
-analysis of a run. The tuning search (ac) therefore runs as a deck of its own first, and the
-transient deck is then run at the VTUNE it found, in a second ngspice process.
-"""
 import os
 import pathlib
 import re
@@ -12,6 +6,8 @@ import sys
 import tomllib
 
 import measure
+
+# d_cosim acts only in a run's first analysis, so the search and the transient run as two ngspice processes
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent

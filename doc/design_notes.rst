@@ -851,56 +851,12 @@ The ideal biquad beside it has the replica cells' G, the capacitors' C, noiseles
 and at each virtual ground the thermal noise 4kT(ga + gb) of the cells that it sums. Its
 figure leaves out the op-amps.
 
-.. list-table::
-   :header-rows: 1
+The noise part of the model bench in the sign-off run gives, at each corner:
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - cell noise over 4kT(ga + gb)
-     - 0.819
-     - 0.811
-     - 0.822
-     - 0.822
-   * - resistor noise over 4kT/R
-     - 1.000
-     - 1.000
-     - 1.000
-     - 1.000
-   * - ga + gb of a unit cell, uS
-     - 45.5
-     - 53.2
-     - 40.9
-     - 40.4
-   * - G of a unit cell, uS
-     - 13.4
-     - 15.0
-     - 15.0
-     - 11.9
-   * - BP noise 1 to 200 kHz, simulated, uVrms
-     - 203.9
-     - 175.1
-     - 188.8
-     - 234.4
-   * - cells' share of that noise power
-     - 87.9 %
-     - 86.5 %
-     - 88.3 %
-     - 88.8 %
-   * - BP noise, cells corrected, uVrms
-     - 222.8
-     - 192.0
-     - 206.1
-     - 256.0
-   * - ideal biquad, cells alone, uVrms
-     - 193.8
-     - 165.3
-     - 180.3
-     - 224.9
+.. include:: run_figures.rst
+   :start-after: .. noise
+   :end-before: .. end of noise
 
-These come from ``signoff sim signoff/tonebiquad.toml noise --samples 0`` at each corner.
 The 1 kohm source resistors add 4.7 uVrms a side to the simulated figure. The level shifters'
 fully-on devices read nan noise and ngspice leaves them out of its total. They only
 reach BP through the enable lines.

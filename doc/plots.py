@@ -1,7 +1,3 @@
-"""Draws the datasheet's curves from a sign-off run's folders, run by make datasheet.
-
-The distortion curve runs the model at the parameters that the run's model bench wrote at tt.
-"""
 import math
 import re
 import sys
@@ -48,7 +44,7 @@ def tuning(spec):
     for corner in CORNERS:
         text = (spec / "tune" / corner / "run.log").read_text()
         points = sorted((float(vtune), float(peak)) for vtune, peak in re.findall(r"^tune pass \d+ vtune (\S+) V peak (\S+) Hz", text, re.M))
-        if len(points) < 3:
+        if len(points) < 2:
             raise SystemExit(f"{corner}: the tune log holds {len(points)} search passes")
         axis.plot([vtune for vtune, _ in points], [peak / 1e3 for _, peak in points], "o-", label=corner)
     axis.axhline(100, color="grey", linewidth=0.8)

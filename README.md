@@ -52,6 +52,40 @@ hold the worst sample, and the offset row holds the bound of mean +- 3 sigma. A 
 is not yet built stands as not run, with its reason from `signoff/pending`.
 
 <!-- results table, written by make datasheet from doc/values.csv with doc/results_table.py -->
+From signoff run signoff/tonebiquad.toml on commit f277988, 2026-12-26.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
+|---|---|---|---|---|---|---|
+| f0_tuned | <= 1 % | 0.05735 | 0.002001 | 0.01321 | 0.001285 | extracted tbq_integrator |
+| vtune_max | <= 2.9 V | 2.569 | 2.45 | 2.825 | 2.662 | extracted tbq_integrator |
+| triode | >= 0 mV | 183 | 75.48 | 237.7 | 277.7 | extracted tbq_integrator |
+| q | >= 9 and <= 11 | 10.12 | 10.3 | 10.05 | 9.932 | extracted tbq_integrator |
+| q_mismatch | >= 9 and <= 11 | 10.05 to 10.16 (10 samples) |  |  |  | extracted tbq_integrator |
+| thd | <= -50 dB | -72.29 | -69.09 | -72.67 | -72.73 | extracted tbq_integrator |
+| thd_mismatch | <= -50 dB | -72.2 to -60.52 (10 samples) |  |  |  | extracted tbq_integrator |
+| offset | >= -15 and <= 15 mV | -11.61 to 11.97 (3sigma of 30 samples) |  |  |  | extracted tbq_integrator |
+| wakeup | <= 100 us | 75.18 | 77.3 | 75.2 | 75.1 | extracted tbq_integrator |
+| i_pd | <= 500 nA | 3.174 (temp=85 vdd=3.6) | 2.359 (temp=85 vdd=3.6) | 2.359 (temp=85 vdd=3.6) | 5.157 (temp=85 vdd=3.6) | extracted tbq_integrator |
+| i_active | <= 5.6 mA | 4.812 |  |  |  | extracted tbq_integrator |
+| pm_dm | >= 45 deg | 63.07 to 66 | 67.39 to 71.42 | 61.63 to 67.71 | 55.3 to 60.39 | extracted tbq_integrator |
+| pm_cm | >= 45 deg | 69.26 to 72.78 | 65.15 to 75.82 | 71.31 to 74.06 | 62.67 to 69.82 | extracted tbq_integrator |
+| ugb | >= 30 MHz | 39.51 to 82.09 | 46.94 to 98.5 | 37.14 to 77.54 | 36.22 to 71.62 | extracted tbq_integrator |
+| function_tt | >= 9 and <= 11 | 10.31 |  |  |  | extracted tbq_integrator |
+| function | >= 9 and <= 11 | 10.31 | 10.12 | 10.37 | 10.23 | extracted tbq_integrator |
+| model_f0 | <= 2 % | 0.2275 | 0.1549 | 0.3293 | 0.2871 | model, from the extracted tbq_integrator |
+| logic_bench | <= 0 | 0 |  |  |  | RTL and model |
+| logic_reset | <= 0 | 0 |  |  |  | RTL and model |
+| flow_slack_slow | >= 0 ns | 0.5995 |  |  |  | routed logic |
+| flow_slack_fast | >= 0 ns | 0.202 |  |  |  | routed logic |
+| flow_violations | <= 0 | 0 |  |  |  | routed logic |
+| psrr | >= 40 (stretch) dB | 67.08 to 70.77 (10 samples) |  |  |  | extracted tbq_integrator |
+| dynamic_range | >= 70 (stretch) dB | 69.03 | 70.05 | 70.24 | 67.85 | model, from the extracted tbq_integrator |
+| psrr_nominal (project) | >= 40 dB | 67.83 |  |  |  | extracted tbq_integrator |
+| model_q (project) | >= 9 and <= 11 | 10.24 | 10.85 | 9.625 | 9.847 | extracted tbq_integrator |
+| f0_loop | >= -1 and <= 1 % | not run: the on-chip tuning loop is not built yet, so the tuneloop bench does not exist | | | | |
+| q_loop | >= 9 and <= 11 | not run: the on-chip tuning loop is not built yet, so the tuneloop bench does not exist | | | | |
+| f0_loop_mismatch | >= -1 and <= 1 % | not run: the on-chip tuning loop is not built yet, so the tuneloop bench does not exist | | | | |
+| pm_loop | >= 45 deg | not run: the on-chip tuning loop is not built yet, so the stabloop bench does not exist | | | | |
 <!-- end of the results table -->
 
 Every binding row of the specification is met at every corner of the lock. The stretch
