@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import os
 import pathlib
@@ -14,9 +16,12 @@ ROOT = sequence.ROOT
 BOLTZMANN = 1.380649e-23
 # where the sweep gives no output limit, the model clips at the swing over which the cell's curve is known
 UNCLIPPED = 1.0
-# the q part's point, the search's start, with the blocks taken at the filter's aim
+# the q part's first point, the search's start, with the blocks taken at the filter's aim
 POINT_VTUNE = 2.6
 POINT_F0_HZ = 100e3
+# f0 grows about as VTUNE less this, the search's own rule, up to the search's highest VTUNE
+CUT_IN_V = 2.13
+HIGHEST_V = 2.95
 
 
 def phasor(text, name):
@@ -286,33 +291,52 @@ def offsets(out):
         raise sequence.BenchError(f"{missing} of {len(samples)} samples lack an offset")
 
 
+def model_q(folder):
+    """The model's Q at a VTUNE estimated from its f0 at the first point, with no search of the filter.
+
+    A fault that moves f0 out of the tuning range stops a search with no figure, and still leaves the model a Q here.
+    """
+    def model_at(vtune):
+        sequence.simulate("point", "model_point.sp", {"vtune": vtune})
+        parameters = blocks(f"tuned_vtune = {vtune}\ntuned_f0_hz = {POINT_F0_HZ}\n", False)[0]
+        parameters["startup_s"] = 0.0
+        path = folder / "model.params"
+        write_parameters(path, parameters)
+        for name, value in parameters.items():
+            print(f"parameter {name} {value:.6g}")
+        return sequence.figure(run_model(path, "f0"), "f0_hz")
+
+    # the first point's figures go to their own log, so that each figure is printed once
+    with contextlib.redirect_stdout(io.StringIO()) as first:
+        try:
+            f0 = model_at(POINT_VTUNE)
+        finally:
+            (folder / "estimate.log").write_text(first.getvalue())
+    if not f0 > 0:
+        raise sequence.BenchError(f"the model's f0 at {POINT_VTUNE} V is {f0:.4g} Hz")
+    vtune = min(CUT_IN_V + (POINT_VTUNE - CUT_IN_V) * POINT_F0_HZ / f0, HIGHEST_V)
+    print(f"first_f0_hz = {f0:.6g}")
+    print(f"estimated_vtune = {vtune:.6g}")
+    model_at(vtune)
+
+
 def main(part):
     if part == "offsets" and len(sys.argv) == 3:
         return offsets(sys.argv[2])
     if part not in ("full", "q"):
         raise sequence.BenchError(f"no part {part}, only full or q")
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    if part == "full":
-        search = sequence.simulate("search", "search.sp", {})
-    else:
-        # q is set by the cells' ratios and hardly moves with VTUNE, so a fixed point serves, and a fault that
-        # moves f0 out of the tuning range still leaves the model a Q
-        sequence.simulate("point", "model_point.sp", {"vtune": POINT_VTUNE})
-        search = f"tuned_vtune = {POINT_VTUNE}\ntuned_f0_hz = {POINT_F0_HZ}\n"
-    parameters, vtune, f0, nodesets, measured = blocks(search, part == "full")
-    if part == "full":
-        sequence.simulate("start", "model_start.sp", {"vtune": vtune, "enabled": 0}, nodesets)
-        parameters["startup_s"] = startup(str(folder / "start.txt"))
-    else:
-        # q takes no start
-        parameters["startup_s"] = 0.0
+    if part == "q":
+        return model_q(folder)
+    search = sequence.simulate("search", "search.sp", {})
+    parameters, vtune, f0, nodesets, measured = blocks(search, True)
+    sequence.simulate("start", "model_start.sp", {"vtune": vtune, "enabled": 0}, nodesets)
+    parameters["startup_s"] = startup(str(folder / "start.txt"))
     path = folder / "model.params"
     write_parameters(path, parameters)
     for name, value in parameters.items():
         print(f"parameter {name} {value:.6g}")
     model = run_model(path, "f0")
-    if part == "q":
-        return
     model_f0 = sequence.figure(model, "f0_hz")
     print(f"f0_err_pct = {100 * abs(model_f0 - f0) / f0:.6g}")
     print(f"model_f0_hz = {model_f0:.6g}")
