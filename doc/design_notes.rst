@@ -920,13 +920,16 @@ the tone added. The model clips each integrator at twice VCM less that least vol
 the summer at its dc limit, both in the table below.
 
 The model's Q is also the project row model_q, from a short bench
-(``benches/model.py q``) of the blocks that Q needs at VTUNE 2.6 V and the whole filter's
-operating point there, without the search. Q is set by the cells' ratios and hardly moves
-with VTUNE: at tt it is 10.24 there against 10.16 at the tuned 2.57 V. With the summer's
-LP cell missing the whole filter's f0 falls out of the tuning range at ss_hot, so a bench
-that searched would stop with no figure. At 2.6 V the model's Q is 6.41 at ss_hot with the
-fault. Those two figures come from ``signoff sim signoff/tonebiquad.toml model_q`` on
-commit f277988 (2026-12-26), the second in a scratch copy with the fault's patch applied.
+(``benches/model.py q``) of the blocks that Q needs and the model, with no search of the
+whole filter. The bench takes the blocks and the model at 2.6 V from the whole filter's
+operating point there, estimates the tuned VTUNE from the model's f0 by the search's own
+rule (f0 about proportional to VTUNE - 2.13 V, at most 2.95 V), and takes the model's Q
+again at that VTUNE. With the summer's LP cell missing the whole filter's f0 falls out of
+the tuning range at ss_hot, so a bench that searched would stop with no figure. At ss_cold
+and ss_hot the estimate lands at 2.451 and 2.820 V against the search's 2.45 and 2.825 V,
+and the model's Q is 10.34 and 10.10 there. With the fault at ss_hot it reaches 2.95 V,
+and the model's Q is 6.70. These come from ``signoff sim signoff/tonebiquad.toml model_q``
+on the tree of commit ee08edb (2026-12-26), the fault's in a scratch copy with its patch applied.
 
 The model's figures beside the transistors' rows at each corner of the sign-off run:
 
