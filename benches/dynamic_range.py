@@ -6,7 +6,7 @@ import sys
 import measure
 import sequence
 
-LEVELS = 7
+LEVELS = 9
 PERIODS = 4
 THRESHOLD = 0.01
 

@@ -31,10 +31,10 @@ setplot const
 let drive = {$plot_ac}.drive
 echo range_f0_hz = $&tune_f0
 
-* targets of 0.8 to 4.4 Vpp by the ac gain, which the cells compress to about 2.5 Vpp at BP
+* targets of 0.8 to 7.8 Vpp by the ac gain, since the cells compress 4.4 Vpp to 2.4 Vpp at BP
 let level = 0
 let target = 0.8
-while level < 7
+while level < 9
   let source_amplitude = target/2/(tune_gain*drive)
   alterparam amplitude=$&source_amplitude
   alterparam tone=$&tune_f0

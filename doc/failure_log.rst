@@ -149,3 +149,7 @@ order in which they were met. The notes on the present design are in ``doc/desig
      - With the LP cell missing, f0 falls out of the tuning range at ss_hot, so the model's
        Q bench stopped at its search with no figure.
      - The model's Q bench takes the blocks at VTUNE 2.6 V without a search.
+   * - The sweep stayed under 1 % THD at BP at its top level at tt and ss_hot.
+     - The cells compress BP more than the ac gain foresees, to 2.36 Vpp at tt where 4.4 Vpp
+       was aimed at.
+     - Two more levels, to 7.8 Vpp by the ac gain.

@@ -198,7 +198,7 @@ by BIAS_EN and the shorts are opened later by RUN.
 | logic | `benches/logic.py` | failures of the self-checking bench `tests/logic/tonebiquad_bench.sv` around the logic and the model, and unknown_outputs of the reset test `tests/logic/tonebiquad_reset.sv`, in Icarus |
 | flow | `flow/flow.py` | slack_slow_ns, slack_fast_ns, violations and leakage_hot_na of the logic after the stock OpenROAD flow on sky130hd |
 | loop | `benches/loop.sp` | ugb_mhz of the drawn band-pass integrator's op-amp, extracted, in the filter at VTUNE 2.9 V, the heaviest load of the tuning range |
-| dynamic_range | `benches/dynamic_range.py` and `benches/dynamic_range.sp`, in `benches/design.toml` | dr_bp_db, the BP level at 1 % THD (bp_vpp_1pct) over the corrected noise, and first_output_1pct, bp_vpp_first_1pct and dr_first_db for the output that reaches 1 % first, from seven levels at f0 |
+| dynamic_range | `benches/dynamic_range.py` and `benches/dynamic_range.sp`, in `benches/design.toml` | dr_bp_db, the BP level at 1 % THD (bp_vpp_1pct) over the corrected noise, and first_output_1pct, bp_vpp_first_1pct and dr_first_db for the output that reaches 1 % first, from nine levels at f0 |
 | margins | `benches/margins.py`, in `benches/design.toml` | least_saturation_summer_mv, least_saturation_band_mv, least_saturation_low_mv and triode_raised_mv at full swing with VCM raised by 3 sigma |
 
 Every bench drives the inputs through 1 kohm a side, VTUNE and VB through 10 kohm and
