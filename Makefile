@@ -76,7 +76,7 @@ doc/characteristics.rst: doc/values.csv doc/datasheet.py doc/results_table.py si
 doc/figures.csv: doc/values.csv doc/run_figures.py
 	$(PYTHON) doc/run_figures.py collect build/signoff/tonebiquad
 
-doc/run_figures.rst: doc/figures.csv doc/run_figures.py
+doc/run_figures.rst: doc/figures.csv doc/dynamic_range.csv doc/run_figures.py
 	$(PYTHON) doc/run_figures.py
 
 doc/plot_response.png: build/signoff/tonebiquad/spec/values.csv doc/plots.py
@@ -106,7 +106,8 @@ crossings: build layout
 
 # the transistors' dynamic range at the four corners, beside the model's
 dynamic-range: build layout
-	$(SIGNOFF) sim benches/design.toml dynamic_range model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/signoff/dynamic_range; \
+	$(SIGNOFF) sim benches/design.toml dynamic_range --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/signoff/dynamic_range; \
 	status=$$?; \
-	$(PYTHON) benches/collect.py build/signoff/dynamic_range dynamic_range dr_bp_db bp_vpp_1pct first_output_1pct bp_vpp_first_1pct dr_first_db vn_bp_corrected_uv; \
-	$(PYTHON) benches/collect.py build/signoff/dynamic_range model dr_bp_db; exit $$status
+	$(PYTHON) benches/collect.py build/signoff/dynamic_range dynamic_range dr_bp_db bp_vpp_1pct first_output_1pct bp_vpp_first_1pct dr_first_db vn_bp_corrected_uv || exit 1; \
+	$(PYTHON) doc/run_figures.py range build/signoff/dynamic_range "signoff sim benches/design.toml dynamic_range on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with local changes'), $$(date -u +%F)" || exit 1; \
+	$(PYTHON) doc/run_figures.py || exit 1; exit $$status

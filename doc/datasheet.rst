@@ -213,8 +213,13 @@ The spectral density below is the simulated one at tt.
 Distortion at large amplitude comes from the model at the parameters that the model bench
 took at tt in the sign-off run, driven at its f0, and the model's dynamic range at each
 corner is in the table above (row dynamic_range). On the transistors, ``make
-dynamic-range`` sweeps BP at f0 and gives the level at which BP and each other output
-reach 1 % THD; its last run is in the design notes. The low-pass THD at 1 Vpp and 10 kHz
+dynamic-range`` sweeps BP at f0 and gives the level at which BP and the first output
+reach 1 % THD, beside the model's dynamic range:
+
+.. include:: range_figures.rst
+   :start-after: run make dynamic-range
+
+ The low-pass THD at 1 Vpp and 10 kHz
 on the transistors is in the characteristics table.
 
 .. image:: plot_distortion.png

@@ -957,58 +957,14 @@ and BP's 1 % point is found between the levels around it. The noise is the noise
 with the cells corrected. The same sweep gives the BP level at which any output first
 reaches 1 %.
 
-.. list-table::
-   :header-rows: 1
+.. include:: range_figures.rst
+   :start-after: run make dynamic-range
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - BP at 1 % THD, transistors, Vpp
-     - 2.370
-     - 1.977
-     - 2.731
-     - 1.975
-   * - dynamic range, transistors, dB
-     - 71.26
-     - 70.99
-     - 73.17
-     - 68.47
-   * - first output at 1 %
-     - HP
-     - HP
-     - HP
-     - HP
-   * - BP where HP reaches 1 %, Vpp
-     - 1.792
-     - 1.756
-     - 2.341
-     - 1.651
-   * - BP where HP reaches 1 % over the noise, dB
-     - 68.84
-     - 69.96
-     - 71.84
-     - 66.92
-   * - BP noise, cells corrected, uVrms
-     - 229.0
-     - 197.3
-     - 211.9
-     - 263.3
-   * - dynamic range, model (row dynamic_range), dB
-     - 69.03
-     - 70.05
-     - 70.24
-     - 67.85
-
-The transistors' figures come from ``signoff sim benches/design.toml dynamic_range
---samples 0`` at the four corners on commit f20cd79 (2026-12-26), the model's from the
-sign-off run named in the datasheet. The transistors meet the 70 dB stretch row at tt,
-ss_cold and ss_hot and miss it at ff_hot by 1.5 dB. The model reaches 1 % 0.6 to 2.9 dB
-below the transistors and misses the row at tt and ff_hot. It clips BP hard at its limit,
-where the lone integrator's upper side went on past it (Model above); that may account
-for the gap, which was not traced further. HP reaches 1 %
-first at every corner, 1.0 to 2.4 dB below BP's point, as it clips against VSSA. C is not
+The transistors meet the 70 dB stretch row at tt, ss_cold and ss_hot and miss it at
+ff_hot. The model reaches 1 % below the transistors at every corner and misses the row at
+tt and ff_hot. It clips BP hard at its limit, where the lone integrator's upper side went
+on past it (Model above); that may account for the gap, which was not traced further. HP
+reaches 1 % first at every corner, as it clips against VSSA. C is not
 changed here: the resized filter takes the row.
 
 Logic and flow

@@ -27,7 +27,7 @@ def drawn_cells(config, bench):
 
 
 # benches that run no transistor netlist of the filter, or not only one
-KINDS = {"model": "model, from the extracted {drawn}", "logic": "RTL and model", "flow": "routed logic"}
+KINDS = {"model": "model, from the extracted {drawn}", "model_q": "model, from the extracted {drawn}", "logic": "RTL and model", "flow": "routed logic"}
 
 
 def kind(config, spec, netlists):

@@ -33,6 +33,10 @@ class DatasheetTest(unittest.TestCase):
             if name != "function_tt":
                 self.assertIn(f"   * - {name}\n     - {spec['about']}\n", text)
 
+    def test_range_figures_follow_their_csv(self):
+        text = run_figures.render_range(ROOT / "doc" / "dynamic_range.csv", ROOT / "doc" / "figures.csv")
+        self.assertEqual(text, (ROOT / "doc" / "range_figures.rst").read_text(), "run make dynamic-range")
+
     def test_run_figures_follow_their_csv(self):
         text = run_figures.render(ROOT / "doc" / "figures.csv")
         self.assertEqual(text, (ROOT / "doc" / "run_figures.rst").read_text(), "run make datasheet")

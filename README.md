@@ -118,7 +118,7 @@ SIGNOFF_VERDICT
 | `make datasheet` | copies the last sign-off run's `values.csv` to `doc/values.csv` with the run's commit and day on its first line, and writes `doc/characteristics.rst`, the README's results table and the datasheet's curves from that run |
 | `make margins` | every op-amp device's least saturation margin and the least triode margin at full swing with VCM at +3 sigma, at the four corners, on the schematic |
 | `make crossings` | the tune, stab and thd benches once at the crossings that the specification's ranges allow and the lock does not hold, and the supply bench at the two crossings of VDDA and VCCD |
-| `make dynamic-range` | the transistors' dynamic range at the four corners by a BP level sweep at f0 over the corrected noise, with the level at which any output first reaches 1 % THD, beside the model's |
+| `make dynamic-range` | the transistors' dynamic range at the four corners by a BP level sweep at f0 over the corrected noise, with the level at which any output first reaches 1 % THD, into `doc/dynamic_range.csv` and `doc/range_figures.rst`, beside the model's from the last sign-off run |
 
 One unit test is a listed miss, run and reported by unittest as an expected failure
 rather than failing CI: the model's BP level at 1 % third-harmonic distortion lies 15 %
@@ -255,5 +255,6 @@ the virtual ground, and LVS catches it.
 | `doc/design_review.rst` | the review findings, their fixes and the benches or runs that cover them |
 | `doc/values.csv` | the rows' figures of the last clean-clone sign-off run, with the run named on its first line, copied by `make datasheet` |
 | `doc/figures.csv` | that run's figures that no row holds (noise, wake-up cases), collected by `make datasheet` |
+| `doc/dynamic_range.csv` | the transistors' dynamic range at the four corners, written by `make dynamic-range` with its run named on its first line |
 | `doc/tbq_integrator.png` | the drawn integrator, rendered by `make picture` |
 | `signoff/pending` | every row, cell and fault not met or not built yet |
