@@ -58,7 +58,7 @@ model:
 
 # the model's low-pass offset beside the offset bench's, five mismatch samples at tt on the same seeds
 model_offset: build layout
-	$(SIGNOFF) sim signoff/tonebiquad.toml offset model --corner tt --samples 5 --seed 1 -j 2 --out build/signoff/model_offset; \
+	$(SIGNOFF) sim signoff/tonebiquad.toml offset model --corner tt --samples 5 --seed 1 -j 3 --out build/signoff/model_offset; \
 	status=$$?; $(PYTHON) benches/model.py offsets build/signoff/model_offset || exit 1; exit $$status
 
 # the datasheet's table and curves from the last sign-off run, which make test leaves in build/

@@ -206,7 +206,11 @@ def blocks(search, sweeps):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vtune, f0 = sequence.figure(search, "tuned_vtune"), sequence.figure(search, "tuned_f0_hz")
     nodesets = block_nodesets(folder / "filter_op.txt")
-    text = sequence.simulate("blocks", "model_blocks.sp", {"vtune": vtune, "tone": f0, "sweeps": int(sweeps)}, nodesets)
+    # a mismatch sample takes no tones, whose transient stalled in three of five samples at tt
+    sample = mismatched(os.environ["SIGNOFF_HEADER"])
+    tones = sweeps and not sample
+    text = sequence.simulate("blocks", "model_blocks.sp", {"vtune": vtune, "tone": f0, "sweeps": int(sweeps), "tones": int(tones)},
+                             nodesets)
     unity_band, delay_band = integrator(phasor(text, "band"), f0, "band-pass")
     unity_low, delay_low = integrator(phasor(text, "low"), f0, "low-pass")
     weight_input, _ = weight(phasor(text, "summer_input"), -1, "input")
@@ -219,12 +223,16 @@ def blocks(search, sweeps):
     if sweeps:
         drive, vectors = sweep(folder)
         k2, k3, k4, k5 = cell_curve(drive, vectors)
+    if tones:
         try:
             limit.update(limits(drive, vectors))
             limit.update(integrator_limits(folder))
             measured = True
         except measure.MeasureError as error:
             print(f"note: {error}, so the model clips at the cell's fitted {UNCLIPPED:g} V and gives no dynamic range")
+    elif sweeps:
+        print(f"note: a mismatch sample measures no output limits, so the model clips at the cell's fitted {UNCLIPPED:g} V "
+              f"and gives no dynamic range")
     # the lone summer's output is its op-amp's offset times its noise gain, and the input's common mode adds to it
     alone = sequence.figure(text, "summer_alone_v")
     parameters = {
@@ -252,7 +260,7 @@ def blocks(search, sweeps):
         if math.isfinite(lowest):
             print(f"limit_{name}_v = {reached:.6g}")
             print(f"{name}_lowest_v = {lowest:.6g}")
-    if not mismatched(os.environ["SIGNOFF_HEADER"]):
+    if not sample:
         print(f"note: no mismatch in this run, so the cells are symmetric; their measured even orders "
               f"(largest {max(abs(k2), abs(k4)):.2g}) are numerical, and the model takes them as 0")
         parameters.update(cell_k2_per_v=0.0, cell_k4_per_v3=0.0)

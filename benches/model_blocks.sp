@@ -1,10 +1,11 @@
 tonebiquad blocks alone at the tuned VTUNE, for the model's parameters
-.param vtune=2.55 vb=2.15 tone=100k sweeps=1
+.param vtune=2.55 vb=2.15 tone=100k sweeps=1 tones=1
 .include common/cells.spice
 .include common/blocks.spice
 * carry the tone and the choice of sweeps into the control section
 vtone tone_value 0 {tone}
 vsweeps sweeps_value 0 {sweeps}
+vtones tones_value 0 {tones}
 
 .control
 set num_threads=1
@@ -20,6 +21,7 @@ let band_hold_v = v(band_outp) - v(band_outn)
 let low_hold_v = v(low_outp) - v(low_outn)
 let tone_hz = v(tone_value)
 let sweeps_on = v(sweeps_value)
+let tones_on = v(tones_value)
 set plot_op=$curplot
 setplot const
 let common_band = {$plot_op}.common_band
@@ -31,6 +33,7 @@ let band_hold_v = {$plot_op}.band_hold_v
 let low_hold_v = {$plot_op}.low_hold_v
 let tone_hz = {$plot_op}.tone_hz
 let sweeps_on = {$plot_op}.sweeps_on
+let tones_on = {$plot_op}.tones_on
 * the figures only hold with the bias on and every op-amp at its working point
 if abs(vcm_v - 0.6) > 0.05
   echo error: VCM is $&vcm_v V, off its 0.6 V working point
@@ -119,8 +122,10 @@ if sweeps_on > 0.5
   wrdata sweep_up.txt i(vcell_x) - i(vcell_y) v(cell_v1) - v(cell_v2) v(sum_outp) v(sum_outn) v(band_outp) v(band_outn) v(low_outp) v(low_outn)
   dc vsweep_back 0 1.3 0.05
   wrdata sweep_down.txt i(vcell_x) - i(vcell_y) v(cell_v1) - v(cell_v2) v(sum_outp) v(sum_outn) v(band_outp) v(band_outn) v(low_outp) v(low_outn)
+end
 * the integrators' limits from half a period of the tone each way, since a lone integrator's dc sweep
 * latches once its common-mode sense runs out, far inside the swing that the filter reaches at f0
+if tones_on > 0.5
   save band_outp band_outn low_outp low_outn vcm
   alter vswing_sign dc = 1
   tran 10n 6u

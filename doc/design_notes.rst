@@ -1044,8 +1044,8 @@ follows the cells' slowest compression to the end. With one period analysed, the
 bench's HD2 floor rises from about -114 to -109 dB, far under HD3. The damping fault is
 aimed at the thd row, where the oscillation that negative damping starts reads +6.8 dB of
 THD at tt, in four runs of about 2 minutes where function_tt took one 10-minute run, and
-the summer's missing LP cell at the model's Q row, a 3-minute bench, where it reran the
-tune bench at four corners.
+the summer's missing LP cell at the model's Q row, a bench of about a minute a corner with
+no search, where it reran the tune bench at four corners.
 
 The func and supply benches stay the largest part, at about 1.6 s of CPU a simulated
 microsecond with the logic acting against 0.3 s without. Their clock edges are not the
@@ -1053,4 +1053,8 @@ cause: a 60 us scratch run with 50 ns edges took about as many steps as with 5 n
 The supply bench's power-down current still falls at the end of its run (3.04 nA at
 200 us, 2.57 nA at 240 us at tt, 85 C and 3.6 V), so its window stays.
 
-RUN_TIME_TABLE
+The clean-clone sign-off run on commit f277988 (2026-12-26), alone on an 8-core machine,
+took 19.4 minutes of wall time and 110.8 CPU-minutes, against 60.6 minutes and 279
+CPU-minutes for the run on commit d75d3f3 on a shared machine; the README gives its time by bench. The run on commit b79415b, whose
+model_q bench takes its blocks twice, took 131.6 CPU-minutes with two other simulations
+beside it.

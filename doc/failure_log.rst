@@ -153,3 +153,7 @@ order in which they were met. The notes on the present design are in ``doc/desig
      - The cells compress BP more than the ac gain foresees, to 2.36 Vpp at tt where 4.4 Vpp
        was aimed at.
      - Two more levels, to 7.8 Vpp by the ac gain.
+   * - The model bench stalled in three of five mismatch samples at tt.
+     - The transient of the integrators' tones advanced no further in those samples.
+     - A mismatch sample takes no tones and measures no output limits, so the model gives
+       no dynamic range there, and says so.

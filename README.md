@@ -52,7 +52,7 @@ hold the worst sample, and the offset row holds the bound of mean +- 3 sigma. A 
 is not yet built stands as not run, with its reason from `signoff/pending`.
 
 <!-- results table, written by make datasheet from doc/values.csv with doc/results_table.py -->
-From signoff run signoff/tonebiquad.toml on commit f277988, 2026-12-26.
+From signoff run signoff/tonebiquad.toml on commit b79415b, 2026-12-26.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ From signoff run signoff/tonebiquad.toml on commit f277988, 2026-12-26.
 | psrr | >= 40 (stretch) dB | 67.08 to 70.77 (10 samples) |  |  |  | extracted tbq_integrator |
 | dynamic_range | >= 70 (stretch) dB | 69.03 | 70.05 | 70.24 | 67.85 | model, from the extracted tbq_integrator |
 | psrr_nominal (project) | >= 40 dB | 67.83 |  |  |  | extracted tbq_integrator |
-| model_q (project) | >= 9 and <= 11 | 10.24 | 10.85 | 9.625 | 9.847 | extracted tbq_integrator |
+| model_q (project) | >= 9 and <= 11 | 10.17 | 10.34 | 10.09 | 9.98 | model, from the extracted tbq_integrator |
 | f0_loop | >= -1 and <= 1 % | not run: the on-chip tuning loop is not built yet, so the tuneloop bench does not exist | | | | |
 | q_loop | >= 9 and <= 11 | not run: the on-chip tuning loop is not built yet, so the tuneloop bench does not exist | | | | |
 | f0_loop_mismatch | >= -1 and <= 1 % | not run: the on-chip tuning loop is not built yet, so the tuneloop bench does not exist | | | | |
@@ -100,7 +100,9 @@ The project needs the machine's `signoff` command (`signoff help`), which judges
 row and check. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
 rows are pending the verdict is SIGNOFF OPEN. `signoff/pending` lists every row, cell and
 fault not built or not met yet, with its reason, and `.ci/run` prints it first.
-SIGNOFF_VERDICT
+The clean-clone sign-off runs on commits f277988 and b79415b (2026-12-26) ended SIGNOFF
+PASS for tbq_integrator and SIGNOFF OPEN for tonebiquad, whose only open items are the
+four rows of the tuning loop.
 
 ## Building and testing
 
@@ -128,7 +130,33 @@ test_third_harmonic_at_one_percent), since the cell's cubic term is no longer sm
 `make datasheet` works in a clone after `make test` and needs matplotlib for the curves
 (Debian's python3-matplotlib, or `pip install matplotlib`).
 
-CI_TIME
+CI must finish within 30 minutes on 8 cores and use at most 200 CPU-minutes. `make build
+layout && make signoff` on a clean clone of commit f277988 (2026-12-26), alone on an
+8-core machine, took 19.4 minutes of wall time and 110.8 CPU-minutes. Its runs by bench,
+from their run folders (`benches/run_time.py`), in minutes of a single-threaded run:
+
+| part | runs | minutes |
+|---|---|---|
+| spec/model | 4 | 25.4 |
+| spec/tune | 14 | 15.8 |
+| spec/wakeup | 4 | 15.2 |
+| spec/func | 4 | 12.6 |
+| spec/supply | 5 | 10.8 |
+| spec/thd | 14 | 9.1 |
+| faults/damping_uncrossed | 6 | 7.1 |
+| spec/stab | 4 | 5.4 |
+| spec/offset | 30 | 3.6 |
+| faults/summer_low_cell_missing | 6 | 2.8 |
+| spec/model_q | 4 | 1.7 |
+| spec/psrr | 11 | 1.5 |
+| spec/flow | 1 | 1.0 |
+| tbq_integrator, all | 8 | 2.2 |
+| the rest | 4 | 0.2 |
+
+After that run the model's Q bench takes its blocks twice, to estimate the tuned VTUNE.
+The run on commit b79415b, with two other simulations beside it on the same machine,
+took 25.3 minutes and 131.6 CPU-minutes, its model_q runs 3.7 and their fault runs 5.6
+minutes. The unit tests took 195 s on one core on commit 7055937.
 
 The tools are ngspice 45 with its XSPICE code models and the ivlng bridge, Icarus Verilog
 13, Magic 8.3, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, GNU make and
