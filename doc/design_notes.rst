@@ -937,7 +937,61 @@ The model's figures beside the transistors' rows at each corner of the sign-off 
    :start-after: .. model
    :end-before: .. end of model
 
-MODEL_OFFSET_TABLE
+``make model_offset`` runs the offset bench and the model bench on the same five
+fixed-seed mismatch samples at tt (seed 1) and sets the two LP offsets side by side. In
+each sample the model's offset is each op-amp's input offset from the lone blocks of
+that sample times its gain to LP, with the input common-mode term.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - offset bench, mV
+     - model, mV
+     - summer, input, band, low parts of the model's, mV
+     - model's HD2 at the thd point, dB
+     - model's wake-up, us
+   * - 1
+     - -0.519
+     - 0.742
+     - 1.27, 0.002, -0.670, 0.140
+     - -92.2
+     - 78.1
+   * - 2
+     - -0.507
+     - -1.229
+     - -1.533, 0.002, 0.233, 0.069
+     - -92.4
+     - 80.5
+   * - 3
+     - -4.339
+     - -2.199
+     - -1.362, -0.006, -0.832, 0.002
+     - -89.6
+     - 80.4
+   * - 4
+     - 3.629
+     - 2.520
+     - 2.061, -0.003, 0.443, 0.019
+     - -82.0
+     - 72.8
+   * - 5
+     - 3.744
+     - 5.144
+     - 5.729, -0.005, -0.618, 0.038
+     - -85.8
+     - 65.6
+
+These come from ``make model_offset`` on a clean clone of commit 6771c6c (2026-12-26).
+The model's offset follows the transistors' in sign in four of the five samples and lies
+0.7 to 2.1 mV from it; in the first sample, where both are small, the signs differ. The
+summer's op-amp gives most of it. The difference was not traced further. The lone blocks
+see their inputs at VCM, where in the filter each sees the previous output's own offset,
+which may account for part of it. The model's HD2, which comes from the one lone cell's mismatch in the
+sample, and its wake-up, which follows the offset case's ring-down, move with each
+sample; with no mismatch the model has no HD2 and says so. A mismatch sample measures no
+output limits, since the integrators' tone stalled in three of five samples, so it gives
+no dynamic range.
 
 The model's Q and wake-up follow the transistors' closely at every corner, and its
 wake-up is the sequence's 10 us plus the ring-down of the bench's offset case, as the
