@@ -219,8 +219,7 @@ reach 1 % THD, beside the model's dynamic range:
 .. include:: range_figures.rst
    :start-after: run make dynamic-range
 
- The low-pass THD at 1 Vpp and 10 kHz
-on the transistors is in the characteristics table.
+The low-pass THD at 1 Vpp and 10 kHz on the transistors is in the characteristics table.
 
 .. image:: plot_distortion.png
 
