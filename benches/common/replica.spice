@@ -20,4 +20,4 @@ vreplica_vgp xreplica_integrator.vgp 0 0
 .param vhigh=0.85
 vthreshold_s threshold_s 0 {vhigh}
 vthreshold_d threshold_d 0 {vhigh+0.01}
-xthreshold threshold_d xdut.xcore.vb_i threshold_s 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=14 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xthreshold threshold_d xdut.xcore.vb_i threshold_s 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=14 ad=5.8 as=5.8 pd=21.16 ps=21.16
