@@ -4,7 +4,7 @@ tonebiquad band-pass integrator loop, drawn cell in place, Tian probe pair in it
 .include common/cells.spice
 .include common/filter.spice
 .include common/enable.spice
-xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run
+xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run damp
 + hpp hpn drive_bpp drive_bpn lpp lpn tbq_core
 .include common/nodeset_core.spice
 vsigp sigp 0 dc 0.6 ac 0

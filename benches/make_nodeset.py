@@ -25,8 +25,8 @@ CELLS = ["tbq_czarnul", "tbq_damping", "tbq_cint", "tbq_opamp", "tbq_opamp_summe
          "tbq_integrator", "tbq_summer", "tbq_core", "tbq_filter"]
 SETTINGS = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 TOPS = {
-    "filter": "xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run tbq_filter",
-    "core": "xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run"
+    "filter": "xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run damp tbq_filter",
+    "core": "xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run damp"
             " hpp hpn bpp bpn lpp lpn tbq_core",
 }
 FILES = {"filter": HERE / "common" / "nodeset.spice", "core": HERE / "common" / "nodeset_core.spice"}

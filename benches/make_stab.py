@@ -9,7 +9,7 @@ HEAD = """tonebiquad op-amp loops in place, Tian probe pairs in the output joint
 .include common/cells.spice
 .include common/filter.spice
 .include common/enable.spice
-xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run
+xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run damp
 + drive_hpp drive_hpn drive_bpp drive_bpn drive_lpp drive_lpn tbq_core
 .include common/nodeset_core.spice
 vsigp sigp 0 dc 0.6 ac {drive/2}

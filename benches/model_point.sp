@@ -2,7 +2,7 @@ tonebiquad whole filter's operating point at a fixed VTUNE, from which the model
 .param vtune=2.6 vb=2.15
 .include common/parents.spice
 .include common/filter.spice
-xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run tbq_filter
+xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run damp tbq_filter
 .include common/nodeset.spice
 .include common/enable.spice
 vsigp sigp 0 dc 0.6

@@ -3,7 +3,7 @@ tonebiquad band-pass output noise, with a cell and a poly resistor checked again
 .param ideal_g=1u ideal_gd=0.1u ideal_s=4u ideal_sd=0.4u ideal_c=20p
 .include common/cells.spice
 .include common/filter.spice
-xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run tbq_filter
+xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run damp tbq_filter
 .include common/nodeset.spice
 .include common/enable.spice
 .include common/replica.spice

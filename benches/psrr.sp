@@ -2,7 +2,7 @@ tonebiquad supply rejection from VDDA to the band-pass output at 100 kHz
 .param vtune=2.55 vb=2.15 drive=1 ripple=0
 .include common/cells.spice
 .include common/filter.spice
-xdut vdda_ripple 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run tbq_filter
+xdut vdda_ripple 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run damp tbq_filter
 .include common/nodeset.spice
 .include common/enable.spice
 vripple vdda_ripple vdda dc 0 ac {ripple}

@@ -2,7 +2,7 @@ tonebiquad tuning search alone, for the benches whose transient carries the cont
 .param vtune=2.55 vb=2.15
 .include common/parents.spice
 .include common/filter.spice
-xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run tbq_filter
+xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run damp tbq_filter
 .include common/nodeset.spice
 .include common/enable.spice
 vsigp sigp 0 dc 0.6 ac 0.5

@@ -2,7 +2,7 @@ tonebiquad low-pass distortion, 1 Vpp differential at 10 kHz
 .param vtune=2.55 vb=2.15 amplitude=0
 .include common/cells.spice
 .include common/filter.spice
-xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run tbq_filter
+xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run damp tbq_filter
 .include common/nodeset.spice
 .include common/enable.spice
 * the tone starts at its peak, from an operating point at that input, which rings at f0 ten times less than a start at zero

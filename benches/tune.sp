@@ -2,7 +2,7 @@ tonebiquad tuning, Q and triode margin at full swing
 .param vtune=2.55 vb=2.15 amplitude=0 tone=100k kick=1
 .include common/cells.spice
 .include common/filter.spice
-xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run tbq_filter
+xdut vdda 0 vccd inp inn hpp hpn bpp bpn lpp lpn vtune_pin vb_pin iref bias_en run damp tbq_filter
 .include common/nodeset.spice
 .include common/enable.spice
 .include common/replica.spice

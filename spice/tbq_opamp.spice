@@ -18,11 +18,13 @@ xload_fixed_n first_n bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=72 l=8 nf=
 xload_cmfb_n first_n cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=96 l=4 nf=8 ad=27.84 as=34.8 pd=100.64 ps=125.8
 
 * second stage
-* sources at 2 uA/um, 480 uA a side, put the second pole above the crossover into about 6.5 pF
-xdriver_p OUTP first_p VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=384 l=2 nf=32 ad=111.36 as=118.32 pd=402.56 ps=427.72
+* sources at 2 uA/um, 480 uA a side
+* drivers at l 1, since at l 2 their gate area with the damping chains' load on the outputs
+* put the second pole near the crossover
+xdriver_p OUTP first_p VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=336 l=1 nf=28 ad=97.44 as=104.4 pd=352.24 ps=377.4
 xsource_p source_mid_p bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 nf=24 ad=69.6 as=75.4 pd=253.92 ps=275.08
 xsource_cascode_p OUTP bias_pc source_mid_p VDDA sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=69.6 as=75.4 pd=253.92 ps=275.08
-xdriver_n OUTN first_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=384 l=2 nf=32 ad=111.36 as=118.32 pd=402.56 ps=427.72
+xdriver_n OUTN first_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=336 l=1 nf=28 ad=97.44 as=104.4 pd=352.24 ps=377.4
 xsource_n source_mid_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 nf=24 ad=69.6 as=75.4 pd=253.92 ps=275.08
 xsource_cascode_n OUTN bias_pc source_mid_n VDDA sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=69.6 as=75.4 pd=253.92 ps=275.08
 
@@ -43,8 +45,8 @@ xnull_n first_n zero_gate zero_n VSSA sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 nf=4
 xzero_source zero_gate bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.9 as=2.9 pd=11.16 ps=11.16
 * w 8 l 2 sets the nulling devices' overdrive, with their body effect since both sources sit at the drivers' vgs
 xzero_top zero_gate zero_gate zero_mid VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
-* the drivers' density, 1.25 uA/um at l 2, so zero_mid copies their vgs
-xzero_replica zero_mid zero_mid VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
+* the drivers' density, 1.5 uA/um at l 1, so zero_mid copies their vgs
+xzero_replica zero_mid zero_mid VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=6.6 l=1 ad=3.828 as=3.828 pd=14.36 ps=14.36
 
 * common mode feedback
 * pmos pairs at 40 uA, l 2 keeps each pair linear over vcm +- 0.3 V

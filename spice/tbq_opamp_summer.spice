@@ -19,11 +19,12 @@ xload_fixed_n first_n bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=144 l=8 nf
 xload_cmfb_n first_n cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=6 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08
 
 * second stage
-* sources at 2 uA/um, 800 uA a side, raise the second pole against the input pair's pole
-xdriver_p OUTP first_p VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=800 l=1.5 nf=40 ad=232 as=243.6 pd=823.2 ps=864.36
+* sources at 2 uA/um, 800 uA a side, raise the second pole against the input pair's pole.
+* drivers w 1200 for gm/id, since the cells' load sets the second stage's gain
+xdriver_p OUTP first_p VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1200 l=1.5 nf=60 ad=348 as=359.6 pd=1234.8 ps=1275.96
 xsource_p source_mid_p bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=40 ad=116 as=121.8 pd=423.2 ps=444.36
 xsource_cascode_p OUTP bias_pc source_mid_p VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=121.8 pd=423.2 ps=444.36
-xdriver_n OUTN first_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=800 l=1.5 nf=40 ad=232 as=243.6 pd=823.2 ps=864.36
+xdriver_n OUTN first_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1200 l=1.5 nf=60 ad=348 as=359.6 pd=1234.8 ps=1275.96
 xsource_n source_mid_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=40 ad=116 as=121.8 pd=423.2 ps=444.36
 xsource_cascode_n OUTN bias_pc source_mid_n VDDA sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=121.8 pd=423.2 ps=444.36
 

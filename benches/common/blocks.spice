@@ -24,7 +24,7 @@ rrun run_drive run 1k
 xshift_bias bias_en bias_on bias_off vccd vdda 0 tbq_lvlshift
 xshift_run run run_on run_off vccd vdda 0 tbq_lvlshift
 xbias iref vtune_pin vb_pin vtune_i vb_i vbp vbpc vbn vcm bias_on bias_off vdda 0 tbq_bias
-xsummer sum_inp sum_inn sum_bpp sum_bpn sum_lpp sum_lpn sum_outp sum_outn sum_outp sum_outn vtune_i vb_i vcm vbp vbpc vbn bias_on bias_off vdda 0 tbq_summer
+xsummer sum_inp sum_inn sum_bpp sum_bpn sum_lpp sum_lpn sum_outp sum_outn sum_outp sum_outn vtune_i vb_i vcm vbp vbpc vbn bias_on bias_off vdda vdda 0 tbq_summer
 xband band_inp band_inn band_outp band_outn band_outp band_outn vtune_i vb_i vcm vbp vbpc vbn bias_on bias_off run_off vdda 0 tbq_integrator
 xlow low_inp low_inn low_outp low_outn low_outp low_outn vtune_i vb_i vcm vbp vbpc vbn bias_on bias_off run_off vdda 0 tbq_integrator
 

@@ -2,3 +2,5 @@
 venable enable 0 {vccd}
 rbias_en enable bias_en 1k
 rrun enable run 1k
+* start damping held off
+rdamp 0 damp 1k
