@@ -8,6 +8,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "tonebiquad_ctrl.sv", ROOT / "model" / "tonebiquad_model.sv"]
+# the counts that both testbenches include
+COUNTS = ROOT / "tests" / "logic" / "tonebiquad_counts.svh"
 PARAMETERS = ROOT / "tests" / "cases" / "logic_model.params"
 # name, testbench, top module, the count it prints
 RUNS = [
@@ -54,11 +56,12 @@ def execute(command, folder, log):
 
 
 def simulate(name, testbench, top, figure, folder):
-    for path in [*SOURCES, testbench, PARAMETERS]:
+    for path in [*SOURCES, testbench, COUNTS, PARAMETERS]:
         if not path.is_file():
             raise BenchError(f"{path} is missing")
     image = folder / f"{name}.vvp"
-    execute([tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(image), *map(str, SOURCES), str(testbench)],
+    execute([tool("iverilog"), "-g2012", "-Wall", "-I", str(COUNTS.parent), "-s", top, "-o", str(image),
+             *map(str, SOURCES), str(testbench)],
             folder, folder / f"{name}_compile.log")
     text = execute([tool("vvp"), "-n", str(image), f"+model_params={PARAMETERS}"], folder, folder / f"{name}.log")
     # name each line by its run, since the sign-off takes a line that starts with error as a failed run

@@ -5,7 +5,7 @@ create_clock -name clk -period $period [get_ports clk]
 
 # budget pd and rst_n as if from registers of the MCU on clk
 set inputs [get_ports {pd rst_n}]
-set outputs [get_ports {bias_en run ready}]
+set outputs [get_ports {bias_en run ready damp}]
 set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs
 set_input_delay -clock clk -min 0.0 $inputs
 set_output_delay -clock clk -max [expr {0.2 * $period}] $outputs

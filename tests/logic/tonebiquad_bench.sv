@@ -2,20 +2,23 @@
 
 module tonebiquad_bench;
 
-  // the datasheet's counts, checked against the rtl's own defaults
-  localparam int N1 = 8;
-  localparam int N2 = 64;
+  `include "tonebiquad_counts.svh"
+  // edges after the release: run and damp high, then damp low before ready
+  localparam int DAMP_WINDOW = 2 + N1 + N3 / 2;
+  localparam int AFTER_DAMP = 2 + N1 + N3 + (N2 - N3) / 2;
   localparam real PERIOD_NS = 1000.0;
   localparam real STEP_NS = 10.0;
   localparam real TONE_HZ = 100e3;
   localparam real INPUT_VPP = 0.1;
   localparam int BURST_CYCLES = 30;
+  // over twice the run at the datasheet's counts
+  localparam real LIMIT_NS = (1000 + 25 * (N1 + N2 + N3)) * PERIOD_NS;
 
   logic clk = 1'b0;
   logic clock_on = 1'b1;
   logic rst_n = 1'b0;
   logic pd = 1'b1;
-  logic bias_en, run, ready;
+  logic bias_en, run, ready, damp;
   real in_diff = 0.0;
   real hp, bp, lp;
 
@@ -29,7 +32,8 @@ module tonebiquad_bench;
       .pd(pd),
       .bias_en(bias_en),
       .run(run),
-      .ready(ready)
+      .ready(ready),
+      .damp(damp)
   );
 
   tonebiquad_model model (
@@ -76,6 +80,7 @@ module tonebiquad_bench;
     check(bias_en === 1'b0, $sformatf("bias_en is %b %s, expected 0", bias_en, when));
     check(run === 1'b0, $sformatf("run is %b %s, expected 0", run, when));
     check(ready === 1'b0, $sformatf("ready is %b %s, expected 0", ready, when));
+    check(damp === 1'b0, $sformatf("damp is %b %s, expected 0", damp, when));
   endtask
 
   task automatic check_model_off(input string when);
@@ -88,30 +93,66 @@ module tonebiquad_bench;
     int bias_edge = -1;
     int run_edge = -1;
     int ready_edge = -1;
+    int damp_edge = -1;
+    int damp_fall_edge = -1;
     check_clear("before the first edge after the release");
     for (int edge_number = 1; edge_number <= 2 + N1 + N2 + 4; edge_number++) begin
       @(posedge clk);
       #1;
-      check(known(bias_en) && known(run) && known(ready),
-            $sformatf("bias_en, run, ready are %b%b%b at edge %0d after the release", bias_en, run, ready, edge_number));
+      check(known(bias_en) && known(run) && known(ready) && known(damp),
+            $sformatf("bias_en, run, ready, damp are %b%b%b%b at edge %0d after the release", bias_en, run, ready, damp,
+                      edge_number));
       if (bias_en === 1'b1 && bias_edge < 0) bias_edge = edge_number;
       if (run === 1'b1 && run_edge < 0) run_edge = edge_number;
       if (ready === 1'b1 && ready_edge < 0) ready_edge = edge_number;
+      if (damp === 1'b1 && damp_edge < 0) damp_edge = edge_number;
+      if (damp === 1'b0 && damp_edge > 0 && damp_fall_edge < 0) damp_fall_edge = edge_number;
       if (bias_edge > 0) check(bias_en === 1'b1, $sformatf("bias_en fell at edge %0d", edge_number));
       if (run_edge > 0) check(run === 1'b1, $sformatf("run fell at edge %0d", edge_number));
       if (ready_edge > 0) check(ready === 1'b1, $sformatf("ready fell at edge %0d", edge_number));
+      if (damp_fall_edge > 0) check(damp === 1'b0, $sformatf("damp rose again at edge %0d", edge_number));
     end
     check(bias_edge == 2, $sformatf("bias_en rose at edge %0d after the release, expected 2", bias_edge));
     check(run_edge > 0 && run_edge - bias_edge == N1,
           $sformatf("run rose at edge %0d, bias_en at %0d, expected %0d cycles apart", run_edge, bias_edge, N1));
     check(ready_edge > 0 && ready_edge - run_edge == N2,
           $sformatf("ready rose at edge %0d, run at %0d, expected %0d cycles apart", ready_edge, run_edge, N2));
+    check(damp_edge > 0 && damp_edge == bias_edge,
+          $sformatf("damp rose at edge %0d, bias_en at %0d, expected the same edge", damp_edge, bias_edge));
+    check(damp_fall_edge > 0 && damp_fall_edge - run_edge == N3,
+          $sformatf("damp fell at edge %0d, run rose at %0d, expected %0d cycles apart", damp_fall_edge, run_edge, N3));
   endtask
 
   // between clock edges
   task automatic middle_of_period;
     @(posedge clk);
     #(PERIOD_NS * 0.3);
+  endtask
+
+  // a fresh release, then to the middle of the period after the given edge
+  task automatic release_to(input int edge_number);
+    middle_of_period();
+    pd = 1'b1;
+    #(2 * PERIOD_NS);
+    check_clear("with pd high");
+    pd = 1'b0;
+    repeat (edge_number) @(posedge clk);
+    #(PERIOD_NS * 0.3);
+  endtask
+
+  task automatic check_damp_window;
+    check(bias_en === 1'b1 && run === 1'b1 && ready === 1'b0 && damp === 1'b1,
+          $sformatf("bias_en, run, ready, damp are %b%b%b%b, expected 1101 in the damp window", bias_en, run, ready,
+                    damp));
+  endtask
+
+  task automatic hold_clear(input string what);
+    repeat (N1 + N3 + 4) begin
+      @(posedge clk);
+      #1;
+      check_clear($sformatf("while %s is held", what));
+    end
+    #(PERIOD_NS * 0.2);
   endtask
 
   task automatic burst(output real gain);
@@ -136,6 +177,12 @@ module tonebiquad_bench;
 
   initial begin
     real gain;
+
+    start_case("rtl defaults");
+    check(control.N1 == N1 && control.N2 == N2 && control.N3 == N3,
+          $sformatf("the rtl's N1, N2, N3 are %0d, %0d, %0d, expected %0d, %0d, %0d", control.N1, control.N2, control.N3,
+                    N1, N2, N3));
+    end_case();
 
     start_case("power-down release");
     #(2.2 * PERIOD_NS);
@@ -173,6 +220,22 @@ module tonebiquad_bench;
     check_sequence();
     end_case();
 
+    start_case("pd with the clock stopped in the damp window");
+    release_to(DAMP_WINDOW);
+    clock_on = 1'b0;
+    #(3 * PERIOD_NS);
+    check_damp_window();
+    pd = 1'b1;
+    #1;
+    check_clear("1 ns after pd rose with the clock stopped");
+    #(2 * PERIOD_NS);
+    pd = 1'b0;
+    #(5 * PERIOD_NS);
+    check_clear("after pd fell with the clock stopped");
+    clock_on = 1'b1;
+    check_sequence();
+    end_case();
+
     start_case("pd shorter than a clock period");
     middle_of_period();
     pd = 1'b1;
@@ -183,24 +246,49 @@ module tonebiquad_bench;
     check_sequence();
     end_case();
 
-    start_case("pd during N1");
-    middle_of_period();
+    start_case("pd shorter than a clock period in the damp window");
+    release_to(DAMP_WINDOW);
+    check_damp_window();
     pd = 1'b1;
-    #(2 * PERIOD_NS);
-    check_clear("with pd high");
+    #1;
+    check_clear("1 ns into the pd pulse");
+    #(PERIOD_NS * 0.2);
     pd = 1'b0;
-    repeat (2 + N1 / 2) @(posedge clk);
-    #(PERIOD_NS * 0.3);
-    check(run === 1'b0, "run rose before pd");
+    check_sequence();
+    end_case();
+
+    start_case("pd during N1");
+    release_to(2 + N1 / 2);
+    check(bias_en === 1'b1 && run === 1'b0 && damp === 1'b1,
+          $sformatf("bias_en, run, damp are %b%b%b, expected 101 during N1", bias_en, run, damp));
     pd = 1'b1;
     #1;
     check_clear("1 ns after pd rose during N1");
-    repeat (N1 + 4) begin
-      @(posedge clk);
-      #1;
-      check_clear("while pd is held high after N1 was cut");
-    end
-    #(PERIOD_NS * 0.2);
+    hold_clear("pd");
+    pd = 1'b0;
+    check_sequence();
+    end_case();
+
+    start_case("pd in the damp window");
+    release_to(DAMP_WINDOW);
+    check_damp_window();
+    pd = 1'b1;
+    #1;
+    check_clear("1 ns after pd rose in the damp window");
+    hold_clear("pd");
+    pd = 1'b0;
+    check_sequence();
+    end_case();
+
+    start_case("pd after the damp window");
+    release_to(AFTER_DAMP);
+    // with N3 equal to N2 damp falls as ready rises
+    check(run === 1'b1 && damp === 1'b0 && ready === (N3 == N2),
+          $sformatf("run, ready, damp are %b%b%b after the damp window", run, ready, damp));
+    pd = 1'b1;
+    #1;
+    check_clear("1 ns after pd rose after the damp window");
+    hold_clear("pd");
     pd = 1'b0;
     check_sequence();
     end_case();
@@ -210,12 +298,18 @@ module tonebiquad_bench;
     rst_n = 1'b0;
     #1;
     check_clear("1 ns after rst_n fell");
-    repeat (N1 + 4) begin
-      @(posedge clk);
-      #1;
-      check_clear("while rst_n is held low with pd low");
-    end
-    #(PERIOD_NS * 0.2);
+    hold_clear("rst_n low with pd low");
+    rst_n = 1'b1;
+    check_sequence();
+    end_case();
+
+    start_case("rst_n low in the damp window");
+    release_to(DAMP_WINDOW);
+    check_damp_window();
+    rst_n = 1'b0;
+    #1;
+    check_clear("1 ns after rst_n fell in the damp window");
+    hold_clear("rst_n low with pd low");
     rst_n = 1'b1;
     check_sequence();
     end_case();
@@ -225,8 +319,8 @@ module tonebiquad_bench;
   end
 
   initial begin
-    #(5e6);
-    $fatal(1, "the bench did not finish within 5 ms");
+    #(LIMIT_NS);
+    $fatal(1, "the bench did not finish within %0.1f ms", LIMIT_NS / 1e6);
   end
 
 endmodule
