@@ -1,3 +1,4 @@
+import re
 import sys
 import unittest
 from pathlib import Path
@@ -75,6 +76,19 @@ class ReportTest(unittest.TestCase):
         self.assertEqual(flow.antenna_count(log), 3)
         with self.assertRaisesRegex(flow.FlowError, "no single antenna count"):
             flow.antenna_count(log.splitlines()[1])
+
+
+class ConstraintTest(unittest.TestCase):
+    def test_every_port_has_a_budget(self):
+        rtl = (ROOT / "rtl" / "tonebiquad_ctrl.sv").read_text()
+        ports = re.findall(r"^\s*(input|output)\s+logic\s+(\w+)\s*,?\s*$", rtl, re.M)
+        inputs = sorted(name for kind, name in ports if kind == "input" and name != "clk")
+        outputs = sorted(name for kind, name in ports if kind == "output")
+        sdc = (ROOT / "flow" / "constraint.sdc").read_text()
+        budgets = dict(re.findall(r"^set (inputs|outputs) \[get_ports \{([\w ]+)\}\]$", sdc, re.M))
+        self.assertIn(("input", "clk"), ports)
+        self.assertEqual(sorted(budgets.get("inputs", "").split()), inputs)
+        self.assertEqual(sorted(budgets.get("outputs", "").split()), outputs)
 
 
 if __name__ == "__main__":
