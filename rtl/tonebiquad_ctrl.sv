@@ -3,7 +3,7 @@
 
 module tonebiquad_ctrl #(
     parameter int N1 = 8,
-    parameter int N2 = 64,
+    parameter int N2 = 32,
     parameter int N3 = 16
 ) (
     input  logic clk,
