@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_high,ff_hot_low,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot_passives_low,ff_hot_passives_high
 
-.PHONY: all build spice benches nodeset typical test unit signoff layout picture model model_offset datasheet margins crossings dynamic-range clean
+.PHONY: all build spice benches nodeset typical test unit signoff layout picture capacitance model model_offset datasheet margins crossings dynamic-range clean
 
 all: typical
 
@@ -35,6 +35,21 @@ picture: doc/tbq_integrator.png
 
 doc/tbq_integrator.png: build/layout/tbq_integrator.gds
 	$${PYTHON_EXE:-python3} -c "import klayout.lay as lay; view = lay.LayoutView(); view.load_layout('$<'); view.load_layer_props('$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp'); view.max_hier(); view.zoom_fit(); view.save_image('$@', 1400, 900)"
+
+# each p-side net's capacitance against its n-side twin, from the sign-off's extracted netlist when it is
+# newer than the layout, else from Magic's extraction of the flattened cell into build/capacitance
+capacitance: build/layout/tbq_integrator.gds
+	@if [ build/extracted/tbq_integrator.spice -nt $< ]; then \
+		netlist=build/extracted/tbq_integrator.spice; \
+	else \
+		rm -rf build/capacitance && mkdir -p build/capacitance && \
+		printf '%s\n' 'drc off' 'gds read ../layout/tbq_integrator.gds' 'load tbq_integrator' 'flatten flat' 'load flat' \
+			'extract do local' 'extract no resistance' 'extract all' 'ext2spice lvs' 'ext2spice hierarchy off' \
+			'ext2spice cthresh 0' 'ext2spice -o tbq_integrator.spice' 'quit -noprompt' | \
+		(cd build/capacitance && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > magic.log 2>&1); \
+		netlist=build/capacitance/tbq_integrator.spice; \
+	fi; \
+	echo "capacitance from $$netlist"; $(PYTHON) layout/capacitance.py $$netlist
 
 nodeset: layout
 	$(PYTHON) benches/make_nodeset.py
