@@ -40,9 +40,15 @@ def integrator(gain, frequency, name):
 def weight(gain, sign, name):
     """A summer weight's magnitude and its phase lag, where sign is the weight's sign in the filter."""
     ideal = gain * sign
-    if ideal.real <= 0:
+    # not greater, so that a gain of nan fails too
+    if not ideal.real > 0:
         raise sequence.BenchError(f"the summer's {name} weight has the wrong sign (gain {gain:.4g})")
     return abs(gain), -math.atan2(ideal.imag, ideal.real)
+
+
+def damping(text):
+    """The start damping's band-pass weight, the summer's band-pass gain with DAMP_B low less that with it high."""
+    return weight(phasor(text, "summer_damped") - phasor(text, "summer_band"), 1, "start damping")[0]
 
 
 def sweep(folder):
@@ -216,6 +222,8 @@ def blocks(search, sweeps):
     weight_input, _ = weight(phasor(text, "summer_input"), -1, "input")
     weight_band, _ = weight(phasor(text, "summer_band"), 1, "band-pass")
     weight_low, summer_lag = weight(phasor(text, "summer_low"), -1, "low-pass")
+    weight_damp = damping(text)
+    print(f"weight_damp = {weight_damp:.6g}")
     # q comes from a 1 mV step, where a linear cell serves
     k2 = k3 = k4 = k5 = 0.0
     limit = dict.fromkeys(("hp", "bp", "lp"), (UNCLIPPED, math.nan))
@@ -244,6 +252,7 @@ def blocks(search, sweeps):
         "weight_input": weight_input,
         "weight_band": weight_band,
         "weight_low": weight_low,
+        "weight_damp": weight_damp,
         "offset_summer_v": alone / (1 + weight_input + weight_band + weight_low),
         "offset_input_v": sequence.figure(text, "summer_hold_v") - alone,
         "offset_band_v": sequence.figure(text, "band_hold_v"),

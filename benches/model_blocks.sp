@@ -16,6 +16,7 @@ let common_band = (v(band_outp) + v(band_outn))/2 - v(vcm)
 let common_low = (v(low_outp) + v(low_outn))/2 - v(vcm)
 let common_summer = (v(sum_outp) + v(sum_outn))/2 - v(vcm)
 let vcm_v = v(vcm)
+let vdda_v = v(vdda)
 let summer_hold_v = v(sum_outp) - v(sum_outn)
 let band_hold_v = v(band_outp) - v(band_outn)
 let low_hold_v = v(low_outp) - v(low_outn)
@@ -28,6 +29,7 @@ let common_band = {$plot_op}.common_band
 let common_low = {$plot_op}.common_low
 let common_summer = {$plot_op}.common_summer
 let vcm_v = {$plot_op}.vcm_v
+let vdda_v = {$plot_op}.vdda_v
 let summer_hold_v = {$plot_op}.summer_hold_v
 let band_hold_v = {$plot_op}.band_hold_v
 let low_hold_v = {$plot_op}.low_hold_v
@@ -100,6 +102,27 @@ set plot_ac=$curplot
 setplot const
 let summer_band_re = {$plot_ac}.summer_band_re
 let summer_band_im = {$plot_ac}.summer_band_im
+
+* the band-pass input again with the start damping on, DAMP_B at VSSA
+alter vsum_damp dc = $&vdda_v
+op
+let common_damped = (v(sum_outp) + v(sum_outn))/2 - v(vcm)
+set plot_op=$curplot
+setplot const
+let common_damped = {$plot_op}.common_damped
+if abs(common_damped) > 0.05
+  echo error: the summer output common mode is $&common_damped V off VCM with the start damping on
+  quit 1
+end
+ac lin 1 $&tone_hz $&tone_hz
+let summer_damped = (v(sum_outp) - v(sum_outn))/(v(sum_bpp) - v(sum_bpn))
+let summer_damped_re = real(summer_damped)
+let summer_damped_im = imag(summer_damped)
+set plot_ac=$curplot
+setplot const
+let summer_damped_re = {$plot_ac}.summer_damped_re
+let summer_damped_im = {$plot_ac}.summer_damped_im
+alter vsum_damp dc = 0
 alter @vsum_bpp[acmag] = 0
 alter @vsum_bpn[acmag] = 0
 alter @vsum_lpp[acmag] = 0.5
@@ -148,6 +171,8 @@ echo summer_input_re = $&summer_input_re
 echo summer_input_im = $&summer_input_im
 echo summer_band_re = $&summer_band_re
 echo summer_band_im = $&summer_band_im
+echo summer_damped_re = $&summer_damped_re
+echo summer_damped_im = $&summer_damped_im
 echo summer_low_re = $&summer_low_re
 echo summer_low_im = $&summer_low_im
 .endc

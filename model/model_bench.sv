@@ -11,9 +11,9 @@ module model_bench #(
   string mode, path;
   shape_t shape;
   real bias_at_s, run_at_s, release_s, start_s, record_s, stop_s, frequency_hz;
-  logic bias_en, run;
+  logic bias_en, run, damp;
   logic timed_bias, timed_run;
-  logic clock, reset_n, power_down, control_bias, control_run;
+  logic clock, reset_n, power_down, control_bias, control_run, control_damp;
   real drive[INSTANCES], hp[INSTANCES], bp[INSTANCES], lp[INSTANCES];
   bit awake[INSTANCES];
 
@@ -67,7 +67,8 @@ module model_bench #(
       .pd(power_down),
       .bias_en(control_bias),
       .run(control_run),
-      .ready()
+      .ready(),
+      .damp(control_damp)
   );
 
   initial begin
@@ -90,6 +91,8 @@ module model_bench #(
 
   assign bias_en = release_s > 0.0 ? control_bias : timed_bias;
   assign run = release_s > 0.0 ? control_run : timed_run;
+  // the timed sequence holds the start damping off, as the benches that tie DAMP low
+  assign damp = release_s > 0.0 ? control_damp : 1'b0;
 
   // filters, each with its own amplitude
   for (genvar index = 0; index < INSTANCES; index++) begin : filter
@@ -98,6 +101,7 @@ module model_bench #(
     tonebiquad_model #(.STEP_S(STEP_S)) model (
         .bias_en(bias_en),
         .run(run),
+        .damp(damp),
         .in_diff(in_diff),
         .hp(hp_out),
         .bp(bp_out),

@@ -5,6 +5,7 @@ module tonebiquad_model #(
 ) (
     input  logic bias_en,
     input  logic run,
+    input  logic damp,
     input  real  in_diff,
     output real  hp,
     output real  bp,
@@ -18,7 +19,7 @@ module tonebiquad_model #(
 
   real unity_band_hz, unity_low_hz;
   real excess_band_s, excess_low_s;
-  real weight_input, weight_band, weight_low;
+  real weight_input, weight_band, weight_low, weight_damp;
   real offset_summer_v, offset_input_v, offset_band_v, offset_low_v;
   real cell_k2_per_v, cell_k3_per_v2, cell_k4_per_v3, cell_k5_per_v4;
   real limit_hp_v, limit_bp_v, limit_lp_v;
@@ -39,14 +40,14 @@ module tonebiquad_model #(
     return text.substr(first, last);
   endfunction
 
-  localparam int COUNT = 19;
+  localparam int COUNT = 20;
   string names[0:COUNT-1];
 
   task automatic name_parameters;
     names = '{"unity_band_hz", "unity_low_hz", "excess_band_s", "excess_low_s", "weight_input",
-              "weight_band", "weight_low", "offset_summer_v", "offset_input_v", "offset_band_v",
-              "offset_low_v", "cell_k2_per_v", "cell_k3_per_v2", "cell_k4_per_v3", "cell_k5_per_v4",
-              "limit_hp_v", "limit_bp_v", "limit_lp_v", "startup_s"};
+              "weight_band", "weight_low", "weight_damp", "offset_summer_v", "offset_input_v",
+              "offset_band_v", "offset_low_v", "cell_k2_per_v", "cell_k3_per_v2", "cell_k4_per_v3",
+              "cell_k5_per_v4", "limit_hp_v", "limit_bp_v", "limit_lp_v", "startup_s"};
   endtask
 
   task automatic set_parameter(input string name, input real value, output int index);
@@ -60,18 +61,19 @@ module tonebiquad_model #(
       4: weight_input = value;
       5: weight_band = value;
       6: weight_low = value;
-      7: offset_summer_v = value;
-      8: offset_input_v = value;
-      9: offset_band_v = value;
-      10: offset_low_v = value;
-      11: cell_k2_per_v = value;
-      12: cell_k3_per_v2 = value;
-      13: cell_k4_per_v3 = value;
-      14: cell_k5_per_v4 = value;
-      15: limit_hp_v = value;
-      16: limit_bp_v = value;
-      17: limit_lp_v = value;
-      18: startup_s = value;
+      7: weight_damp = value;
+      8: offset_summer_v = value;
+      9: offset_input_v = value;
+      10: offset_band_v = value;
+      11: offset_low_v = value;
+      12: cell_k2_per_v = value;
+      13: cell_k3_per_v2 = value;
+      14: cell_k4_per_v3 = value;
+      15: cell_k5_per_v4 = value;
+      16: limit_hp_v = value;
+      17: limit_bp_v = value;
+      18: limit_lp_v = value;
+      19: startup_s = value;
       default: ;
     endcase
   endtask
@@ -174,7 +176,7 @@ module tonebiquad_model #(
   endfunction
 
   // khn loop, inverting integrators
-  real band, low, summer;
+  real band, low, summer, damping;
   real started_ns;
   logic powered, awake;
 
@@ -209,9 +211,11 @@ module tonebiquad_model #(
       awake = 1'b1;
       bp = offset_band_v + band;
       lp = offset_low_v + low;
-      // kcl at the summer's virtual ground, offset_summer_v across its op-amp's inputs, g4 crossed
+      // kcl at the summer's virtual ground, offset_summer_v across its op-amp's inputs, g4 crossed,
+      // the start damping's cells crossed beside it while damp is high
+      damping = damp === 1'b1 ? weight_damp : 0.0;
       summer = offset_summer_v + czarnul_inverse(-weight_input * czarnul(in_diff - offset_summer_v)
-                                        - weight_band * czarnul(-bp - offset_summer_v)
+                                        - (weight_band + damping) * czarnul(-bp - offset_summer_v)
                                         - weight_low * czarnul(lp - offset_summer_v) + offset_input_v,
                                         summer - offset_summer_v, limit_hp_v);
       hp = clip(summer, limit_hp_v);

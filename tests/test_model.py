@@ -153,6 +153,28 @@ def settled_levels(values, drive):
 
 # the control logic's bias_en at the second clock edge after the release and run N1 = 8 edges later
 SEQUENCE = 9.5025e-6
+# damp falls N3 = 16 edges after run
+DAMPED = 16e-6
+
+
+def linear_wake(values, drive, damped_for, span=250e-6, step=10e-9):
+    """Time after the start until HP, BP and LP of the linear loop stay within 2 mV of where they settle,
+    damped by weight_damp for damped_for after the start, and LP's final value."""
+    b, c, d = values["weight_band"], values["weight_low"], values["weight_damp"]
+    w1, w2 = 2 * math.pi * values["unity_band_hz"], 2 * math.pi * values["unity_low_hz"]
+    final = settled_levels(values, drive)[2]
+    time = np.arange(0, span, step)
+    state = np.array([0.0, -final])
+    pieces = []
+    for weight, since, until in ((b + d, 0.0, damped_for), (b, damped_for, span)):
+        roots, vectors = np.linalg.eig(np.array([[-w1 * weight, w1 * c], [-w2, 0.0]]))
+        start = np.linalg.solve(vectors, state.astype(complex))
+        inside = time[(time >= since) & (time < until)] - since
+        band, low = np.real(vectors @ (start[:, None] * np.exp(np.outer(roots, inside))))
+        pieces.append(np.vstack([weight * band - c * low, band, low]))
+        state = np.real(vectors @ (start * np.exp(roots * (until - since))))
+    outside = np.abs(np.hstack(pieces)) > 2e-3
+    return time[np.nonzero(outside.any(axis=0))[0][-1] + 1], final
 
 
 class WakeTest(unittest.TestCase):
@@ -217,6 +239,56 @@ class WakeTest(unittest.TestCase):
             self.assertLess(abs(figures[name] - expected), 0.2, f"{name} {figures[name]} against {expected}")
         self.assertAlmostEqual(figures["vos_lp_mv"], 1e3 * zero_final, places=3)
         self.assertAlmostEqual(figures["lowpass_final_mv"], 1e3 * driven_final, places=3)
+
+    def test_damped_start(self):
+        values = parameters("model_damped.params")
+        startup = values["startup_s"]
+        w0 = 2 * math.pi * math.sqrt(values["unity_band_hz"] * values["unity_low_hz"] * values["weight_low"])
+        self.assertAlmostEqual(w0 / (2 * math.pi * values["unity_band_hz"] * (values["weight_band"] + values["weight_damp"])), 1)
+        expected = {}
+        for name, drive in (("t_wake_zero_us", 0.0), ("t_wake_offset_us", 0.0167)):
+            settled, _ = linear_wake(values, drive, DAMPED - startup)
+            self.assertLess(settled, DAMPED - startup - 2e-6, "the damped start has not settled before damp falls")
+            expected[name] = (SEQUENCE + startup + settled) * 1e6
+        expected["t_wake_us"] = max(expected.values())
+        undamped = dict(values, weight_damp=0.0)
+        slow = (SEQUENCE + startup + linear_wake(undamped, 0.0167, 0.0)[0]) * 1e6
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures, output = run(CASES / "model_damped.params", "--measure", "wake", "--work", folder)
+            self.assertEqual(code, 0, output)
+            path = Path(folder) / "undamped.params"
+            path.write_text("".join(f"{name} = {value!r}\n" for name, value in undamped.items()))
+            code, reference, output = run(path, "--measure", "wake", "--work", folder)
+            self.assertEqual(code, 0, output)
+        for name, value in expected.items():
+            self.assertLess(abs(figures[name] - value), 0.2, f"{name} {figures[name]} against {value}")
+        self.assertLess(abs(reference["t_wake_offset_us"] - slow), 0.2)
+        # from the start, Q 1 settles in about a ninth of the time that Q 10 takes
+        start = (SEQUENCE + startup) * 1e6
+        self.assertLess(figures["t_wake_offset_us"] - start, 0.2 * (reference["t_wake_offset_us"] - start))
+
+    def test_damped_decay(self):
+        """LP's extremes while damp is high fall as exp(-t/tau), tau = 2 Qd / w0, half a damped period apart."""
+        values = parameters("model_damped.params")
+        w0 = 2 * math.pi * math.sqrt(values["unity_band_hz"] * values["unity_low_hz"] * values["weight_low"])
+        q = w0 / (2 * math.pi * values["unity_band_hz"] * (values["weight_band"] + values["weight_damp"]))
+        tau = 2 * q / w0
+        half = math.pi / (w0 * math.sqrt(1 - 1 / (4 * q ** 2)))
+        with tempfile.TemporaryDirectory() as folder:
+            bench = run_model.Bench(CASES / "model_damped.params", folder, 10e-9, 300)
+            time, (trace,), woken = bench.simulate("wake", [0.0167], 100e-6, 0.0, release=run_model.RELEASE)
+        final = settled_levels(values, 0.0167)[2]
+        start = woken[0]
+        fall = run_model.RELEASE + SEQUENCE + DAMPED
+        window = (time >= start) & (time < fall)
+        moment, away = time[window], trace["lp"][window] - final
+        slope = np.diff(away)
+        turning = np.nonzero(slope[:-1] * slope[1:] < 0)[0] + 1
+        self.assertGreaterEqual(len(turning), 1, "LP has no extreme while damp is high")
+        first, second = abs(away[0]), abs(away[turning[0]])
+        self.assertGreater(first, 0.02)
+        self.assertLess(abs((moment[turning[0]] - moment[0]) / half - 1), 0.01)
+        self.assertLess(abs((moment[turning[0]] - moment[0]) / math.log(first / second) / tau - 1), 0.01)
 
     def test_wake_of_an_ideal_filter_is_the_sequence(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -347,6 +419,17 @@ class InputTest(unittest.TestCase):
                 self.assertNotEqual(code, 0)
                 self.assertEqual(figures, {})
                 self.assertIn(message, output)
+
+    def test_missing_damping_weight_fails(self):
+        text = (CASES / "model_ideal.params").read_text()
+        self.assertIn("weight_damp = 0\n", text)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "undamped.params"
+            path.write_text(text.replace("weight_damp = 0\n", ""))
+            code, figures, output = run(path, "--measure", "f0", "--work", folder)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+        self.assertIn("missing weight_damp", output)
 
     def test_vvp_exit_status(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -41,6 +41,22 @@ class ParameterTest(unittest.TestCase):
         with self.assertRaises(sequence.BenchError):
             model.weight(-2, 1, "test")
 
+    def test_damping(self):
+        band = 0.1 * cmath.exp(-0.02j)
+        lines = lambda damped: (f"summer_band_re = {band.real!r}\nsummer_band_im = {band.imag!r}\n"  # noqa: E731
+                                f"summer_damped_re = {damped.real!r}\nsummer_damped_im = {damped.imag!r}\n")
+        self.assertAlmostEqual(model.damping(lines(band + 1.0 * cmath.exp(-0.03j))), 1.0, places=12)
+        # a band-pass gain that falls as the damping cells switch in
+        for damped in (band - 0.9, band * 0.5):
+            with self.subTest(damped=damped), self.assertRaises(sequence.BenchError):
+                model.damping(lines(damped))
+        # a figure missing, garbled, not a number or printed twice
+        good = lines(band + 1)
+        for text in (good.replace("summer_damped_im", "summer_damped_imag"), good.replace("summer_damped_re = ", "summer_damped_re = x"),
+                     lines(complex("nan+nanj")), good + "summer_damped_re = 1.1\n"):
+            with self.subTest(text=text), self.assertRaises(sequence.BenchError):
+                model.damping(text)
+
     def sweep_files(self, folder, drive, vectors):
         up, down = drive >= 0, drive <= 0
         wrdata(folder / "sweep_up.txt", drive[up], *(vector[up] for vector in vectors))

@@ -24,7 +24,7 @@ rrun run_drive run 1k
 xshift_bias bias_en bias_on bias_off vccd vdda 0 tbq_lvlshift
 xshift_run run run_on run_off vccd vdda 0 tbq_lvlshift
 xbias iref vtune_pin vb_pin vtune_i vb_i vbp vbpc vbn vcm bias_on bias_off vdda 0 tbq_bias
-xsummer sum_inp sum_inn sum_bpp sum_bpn sum_lpp sum_lpn sum_outp sum_outn sum_outp sum_outn vtune_i vb_i vcm vbp vbpc vbn bias_on bias_off vdda vdda 0 tbq_summer
+xsummer sum_inp sum_inn sum_bpp sum_bpn sum_lpp sum_lpn sum_outp sum_outn sum_outp sum_outn vtune_i vb_i vcm vbp vbpc vbn bias_on bias_off sum_damp_b vdda 0 tbq_summer
 xband band_inp band_inn band_outp band_outn band_outp band_outn vtune_i vb_i vcm vbp vbpc vbn bias_on bias_off run_off vdda 0 tbq_integrator
 xlow low_inp low_inn low_outp low_outn low_outp low_outn vtune_i vb_i vcm vbp vbpc vbn bias_on bias_off run_off vdda 0 tbq_integrator
 
@@ -39,6 +39,8 @@ vswing_sign swing_sign 0 dc 0
 
 * summer, its input from 0.6 V through the filter's 1 kohm a side, band-pass and low-pass inputs at vcm,
 * loaded by the band-pass integrator's cell and 5 pF a side
+* DAMP_B at VDDA, the start damping off, until the block run drops VDDA across vsum_damp
+vsum_damp vdda sum_damp_b dc 0
 .param input_common=0.6
 vsum_sourcep sum_sourcep 0 dc {input_common} ac 0.5
 vsum_sourcen sum_sourcen 0 dc {input_common} ac 0.5 180
