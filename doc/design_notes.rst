@@ -496,6 +496,115 @@ integrator's extraction costs 13 to 15 % of its UGB against its schematic (loop 
 the wiring on the virtual grounds. The in-place figures of the joined design are in the
 README's table.
 
+Op-amps on the wider cells
+--------------------------
+
+With C at 50 pF a side and the unit cell W 10 um, each op-amp drives cells of 2.5 times
+the conductance, and the band-pass integrator's output also carries the damping chains,
+whose first devices present their channel capacitance at the crossover. On the schematic
+(``signoff sim benches/design.toml stab --corner ss_hot,ff_hot --schematic --samples 0``,
+each variant a scratch copy of commit 6ef9291 with the op-amp lines changed, no wire
+estimates on the integrators) the first sizes and the variants tried gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator op-amp
+     - UGB band / low, ss_hot
+     - PM band / low, ss_hot
+     - UGB band / low, ff_hot
+     - PM band / low, ff_hot
+     - DC gain low, ff_hot
+   * - drivers W 384 L 2, four Miller units (as before)
+     - 33.9 / 42.0 MHz
+     - 71.3 / 65.4 deg
+     - 34.1 / 40.5 MHz
+     - 62.3 / 59.2 deg
+     - 68.4 dB
+   * - three Miller units
+     - 36.1 / 43.2 MHz
+     - 59.6 / 54.6 deg
+     - 37.0 / 43.0 MHz
+     - 50.6 / 46.9 deg
+     - 68.4 dB
+   * - three units, drivers W 576 L 2
+     - 32.7 / 38.2 MHz
+     - 57.1 / 54.6 deg
+     - 35.0 / 40.1 MHz
+     - 47.3 / 44.6 deg
+     - 70.2 dB
+   * - three units, tail 240 uA
+     - 36.7 / 46.2 MHz
+     - 59.6 / 53.8 deg
+     - 37.5 / 45.2 MHz
+     - 51.3 / 48.2 deg
+     - 62.1 dB
+   * - drivers W 288 L 1.5
+     - 37.2 / 46.9 MHz
+     - 78.8 / 73.6 deg
+     - 36.7 / 43.7 MHz
+     - 69.2 / 67.4 deg
+     - 68.4 dB
+   * - drivers W 384 L 1.5
+     - 33.3 / 40.4 MHz
+     - 78.3 / 77.1 deg
+     - 35.3 / 41.0 MHz
+     - 67.3 / 66.6 deg
+     - 69.7 dB
+   * - drivers W 288 L 1, replica W 5.6 L 1
+     - 47.5 / 62.1 MHz
+     - 84.7 / 76.6 deg
+     - 47.3 / 58.3 MHz
+     - 76.8 / 73.1 deg
+     - 69.9 dB
+   * - the same with three Miller units
+     - 50.8 / 63.1 MHz
+     - 72.9 / 66.5 deg
+     - 52.0 / 61.8 MHz
+     - 64.2 / 60.4 deg
+     - 69.9 dB
+
+Fewer Miller units bought bandwidth with margin, and more driver width or tail current
+lowered the second pole or the first stage's gain. The drivers' gate area on the first
+stage's output set the second pole, so the drivers went to L 1 um at W 336 um (1.5 uA/um,
+with the nulling devices' replica at the same density, W 6.6 um L 1 um), which keeps four
+Miller units. The summer's DC gain was 68.8 dB at ff_hot, set by its second stage into the
+cells' lower resistance, and its drivers went from W 800 um to W 1200 um for gm/ID, which
+gave 70.3 dB there with a margin of 66.1 degrees. The chosen sizes on the schematic,
+commit 51648c0 (``signoff sim benches/design.toml stab --corner tt,ss_cold,ss_hot,ff_hot
+--schematic --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UGB summer / band / low
+     - PM dm summer / band / low
+     - PM cm, least
+     - DC gain summer / band / low
+   * - tt
+     - 102.7 / 53.5 / 68.9 MHz
+     - 70.6 / 81.8 / 75.8 deg
+     - 71.1 deg
+     - 71.9 / 76.2 / 72.3 dB
+   * - ss_cold
+     - 124.2 / 61.8 / 83.5 MHz
+     - 66.9 / 87.4 / 79.4 deg
+     - 73.6 deg
+     - 73.4 / 78.1 / 74.1 dB
+   * - ss_hot
+     - 97.4 / 51.9 / 67.8 MHz
+     - 60.3 / 82.1 / 70.8 deg
+     - 72.6 deg
+     - 70.7 / 74.8 / 70.7 dB
+   * - ff_hot
+     - 88.8 / 50.1 / 62.4 MHz
+     - 66.1 / 75.9 / 70.7 deg
+     - 68.8 deg
+     - 70.3 / 74.2 / 70.5 dB
+
+The figures with the integrators extracted are in the README's results table.
+
 Open-loop gain in place
 -----------------------
 

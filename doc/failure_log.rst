@@ -157,3 +157,13 @@ order in which they were met. The notes on the present design are in ``doc/desig
      - The transient of the integrators' tones advanced no further in those samples.
      - A mismatch sample takes no tones and measures no output limits, so the model gives
        no dynamic range there, and says so.
+   * - With the cells 2.5 times wider, the band-pass integrator's in-place UGB fell to
+       33.9 MHz at ss_hot and its margins at ff_hot to 59 and 62 degrees, and the summer's
+       and low-pass integrator's DC gains to 68.8 and 68.4 dB at ff_hot (schematic).
+     - The damping chains on the band-pass output load it with their channel capacitance
+       through each chain's first devices, about 2.5 times more than before, and the
+       drivers' gate area at L 2 um sat on the first stage. Both pulled the second pole
+       toward the crossover. The cells' lower resistance cut the second stage's gain.
+     - Integrator drivers at L 1 um (W 336 um) with their replica at the same density, and
+       summer drivers W 1200 um. Fewer Miller units were tried first and traded margin for
+       bandwidth (see Compensation).

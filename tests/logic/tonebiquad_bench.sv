@@ -39,6 +39,7 @@ module tonebiquad_bench;
   tonebiquad_model model (
       .bias_en(bias_en),
       .run(run),
+      .damp(damp),
       .in_diff(in_diff),
       .hp(hp),
       .bp(bp),

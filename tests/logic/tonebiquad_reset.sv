@@ -50,6 +50,7 @@ module tonebiquad_reset;
   tonebiquad_model model (
       .bias_en(bias_en),
       .run(run),
+      .damp(damp),
       .in_diff(in_diff),
       .hp(hp),
       .bp(bp),
