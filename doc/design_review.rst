@@ -246,16 +246,20 @@ stand on the pending list in ``signoff/pending``.
      - PSRR is 62 dB with no mismatch, set by EN beside vgn in the drawn integrator, and
        the bench ran only with mismatch, so the systematic path looked like spread.
      - a layout fault on the highest-impedance node
-     - A nominal PSRR row beside the mismatch row. The layout fix comes with the redrawn
-       integrator and is not made here.
-     - psrr bench, project row psrr_nominal at tt (at least 40 dB) and the specification's
-       row psrr
+     - A nominal PSRR row beside the mismatch row, and the integrator redrawn with its
+       halves mirrored, VSSA shields beside both virtual grounds and no logic line beside
+       either. EN now couples 0.21 fF to each virtual ground.
+     - psrr bench, project row psrr_nominal at tt (at least 80 dB) and the specification's
+       row psrr; ``make capacitance``
    * - D4
      - The capacitor array's trunks rise on one side, so vgn and vgp and the crossed output
        couplings differ by 30 to 40 %, and the Czarnul quad has no dummies.
      - erodes Q, HD2 and offset matching
-     - Not fixed yet. It comes with the redrawn integrator.
-     - none yet
+     - The trunks rise in the order OUTP, vgn, VSSA, vgp, OUTN about a central VSSA trunk,
+       the halves are mirror images, and the quad has a ring of 12 dummy devices. The
+       extracted p and n capacitances agree within 0.1 %.
+     - ``make capacitance``, which fails beyond 5 %, outside CI; DRC and LVS in the
+       sign-off of tbq_integrator
    * - D5
      - At every wake-up both integrators' outputs reached VDDA for 1 to 3.5 us after RUN, and
        no bench looked.
@@ -271,9 +275,12 @@ stand on the pending list in ``signoff/pending``.
    * - D6
      - The 74 to 80 us wake-up is the Q 10 ring-down of the bench's offset case.
      - little margin for a tuning loop's acquisition
-     - Not fixed yet. A shorter N1 and Q spoiled for the first 15 us come with the resized
-       filter.
-     - wakeup bench row wakeup
+     - DAMP from the control logic joins a pair of unit cells to G4 from BIAS_EN until
+       N3 = 16 cycles after RUN, which spoils Q to about 0.9. N1 stays 8, since at ss_hot
+       the summer's output reaches VCM only just before RUN. The wake-up is now 10 to
+       17 us at tt and ss_hot on the schematic.
+     - wakeup bench row wakeup, with the window check of D5; the model's wake-up beside
+       it
    * - D7
      - The noise bench integrated at 20 points a decade, 0.27 dB low for the filter and
        0.93 dB low for the ideal biquad.
@@ -317,9 +324,10 @@ stand on the pending list in ``signoff/pending``.
    * - D12
      - The logic bench overrode N1 and N2, so the RTL's own defaults were never checked.
      - a slip in the delivered RTL passes
-     - The bench runs the RTL's defaults and checks bias_en, run and ready at 2, 10 and 74
-       clock edges after the release, the datasheet's counts. N2 set to 16 in a scratch
-       copy of the RTL gave 5 failures.
+     - The bench runs the RTL's defaults and checks bias_en, run, ready and damp against
+       the datasheet's counts, which one file holds and a unit test keeps equal to the
+       RTL's. N2 set to 16 in a scratch copy of the RTL gave 5 failures, before damp and
+       N2 = 32.
      - logic bench row logic_bench
    * - D13
      - The transistors' dynamic range is 68.4 to 70.3 dB, and HP clips against VSSA
@@ -353,8 +361,10 @@ stand on the pending list in ``signoff/pending``.
      - Damping chains 2.5 times shorter of the wider unit give Qd 3.7.
      - Q and gain rows fail
      - Chains of 18 and 21 of the wider unit, and a 110 pF gate load budgeted for the
-       VTUNE driver.
-     - pending: the resized filter and the tuning loop are not built
+       VTUNE driver. Q stays 9.9 to 10.4 at the four corners with the integrators
+       extracted.
+     - tune bench rows q and q_mismatch; the VTUNE driver's load is pending, since the
+       tuning loop is not built
    * - T5
      - The loop's transients would add 8 minutes to CI.
      - the 30-minute aim missed

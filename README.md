@@ -25,18 +25,22 @@ mismatch run beside it on the same 8-core machine.
 
 ```
    VTUNE VB --> gate switches (open in power-down) --> every cell
-                                                C 20 pF a side             C 20 pF a side
+                                                C 50 pF a side             C 50 pF a side
  INP/INN --[G3]--+--> summer --HP--[G1]--> band-pass integrator --BP--[G2]--> low-pass integrator --LP
                  +--[G6]<-- HP                            |                                        |
                  +--[G4]<-- BP, crossed <-----------------+                                        |
+                 +--[GD]<-- BP, crossed, while DAMP <-----+                                        |
                  +--[G5]<-- LP <--------------------------------------------------------------------+
  IREF 5 uA --> bias (mirrors, VCM = 7/25 VB) --> three op-amps          [Gi] Czarnul cell
- CLK PD RST_N --> tonebiquad_ctrl (VCCD) --BIAS_EN, RUN--> level shifters --> bias, op-amps, switches
+ CLK PD RST_N --> tonebiquad_ctrl (VCCD) --BIAS_EN, RUN, DAMP--> level shifters --> bias, op-amps, switches
 ```
 
 BIAS_EN turns on the bias cell and the three op-amps and connects VTUNE and VB to the
 cells. Until RUN, N1 clock cycles later, each integrator runs as a follower with its
-capacitors shorted, and RUN opens the shorts. In power-down the capacitors are shorted,
+capacitors shorted, and RUN opens the shorts. DAMP rises with BIAS_EN and falls N3 clock
+cycles after RUN. While it is high, a pair of unit cells GD joins G4 and spoils Q to about
+0.9, so the filter settles from its start state in a few microseconds instead of ringing
+down at Q 10. In power-down the capacitors are shorted,
 the op-amp outputs are tied to VSSA, the cells' gates are pulled to VSSA and the reference
 path is open.
 
@@ -114,6 +118,7 @@ four rows of the tuning loop.
 | `make test` | runs the unit tests of the measurements, nodesets, model, logic bench, flow and datasheet, then `signoff run` whole on each configuration in `signoff/` |
 | `make layout` | draws the integrator with `layout/tbq_integrator.tcl` into `build/layout/` |
 | `make picture` | renders `doc/tbq_integrator.png` from that layout with KLayout's Python module |
+| `make capacitance` | extracts the drawn integrator with Magic and prints each p-side net's capacitance against its n-side twin (`layout/capacitance.py`), failing beyond 5 % |
 | `make spice` | writes the damping cell from `spice/make_damping.py` |
 | `make nodeset` | solves the benches' nodesets from the netlist that the sign-off simulates (`benches/make_nodeset.py`) |
 | `make benches` | writes the stab bench from `benches/make_stab.py` |
@@ -168,8 +173,8 @@ and then runs `make test`.
 ## Pins
 
 The pins of the macro and their levels are listed once, in the datasheet's Pins table
-(`doc/datasheet.rst`). tbq_filter, the filter without its control logic, takes BIAS_EN and
-RUN at VCCD level in place of CLK, PD, RST_N and READY.
+(`doc/datasheet.rst`). tbq_filter, the filter without its control logic, takes BIAS_EN,
+RUN and DAMP at VCCD level in place of CLK, PD, RST_N and READY.
 
 ## Control logic
 
@@ -178,25 +183,28 @@ RUN at VCCD level in place of CLK, PD, RST_N and READY.
 | port | direction | function |
 |---|---|---|
 | clk | input | sequencing clock |
-| rst_n | input | clears bias_en, run and ready asynchronously while low |
-| pd | input | clears bias_en, run and ready asynchronously while high |
+| rst_n | input | clears bias_en, run, ready and damp asynchronously while low |
+| pd | input | clears bias_en, run, ready and damp asynchronously while high |
 | bias_en | output | rises two clock edges after pd falls |
 | run | output | rises N1 = 8 cycles after bias_en |
-| ready | output | rises N2 = 64 cycles after run |
+| ready | output | rises N2 = 32 cycles after run |
+| damp | output | rises with bias_en and falls N3 = 16 cycles after run |
+
+A parameter set with a count below 1 or N3 above N2 stops at elaboration.
 
 ## Cells
 
 | cell | ports | what it is |
 |---|---|---|
-| `tbq_czarnul` | V1 V2 X Y VTUNE VB VSSA | four unit nfet_g5v0d10v5 devices (W 4 um, L 14 um) with crossed gates |
+| `tbq_czarnul` | V1 V2 X Y VTUNE VB VSSA | four unit nfet_g5v0d10v5 devices (W 10 um, L 14 um) with crossed gates |
 | `tbq_damping` | as tbq_czarnul | G4 = G/9.69, each device position two chains of 18 and 21 units |
-| `tbq_cint` | AP BP AN BN | 16 cap_mim_m3_1 units of 25 um square a side, 20.2 pF |
+| `tbq_cint` | AP BP AN BN | 40 cap_mim_m3_1 units of 25 um square a side, 50.5 pF |
 | `tbq_opamp` | INP INN OUTP OUTN SENSEP SENSEN VCM VBP VBPC VBN EN EN_B VDDA VSSA | integrator op-amp, two-stage Miller, PMOS input, CMFB by a differential-difference pair, NMOS nulling devices in triode that follow the second stage, 1.25 mA at the VBP unit density |
 | `tbq_opamp_summer` | as tbq_opamp | the summer's op-amp, with an input pair of 4800 um2 a side for offset, a res_high_po nulling resistor and a stronger second stage, 2.0 mA at the VBP unit density |
 | `tbq_bias` | IREF VTUNE VB VTUNE_I VB_I VBP VBPC VBN VCM EN EN_B VDDA VSSA | mirrors from IREF, VCM as 7/25 of VB_I from a res_high_po divider, gate switches |
 | `tbq_lvlshift` | A Y YB VCCD VDDA VSSA | VCCD to VDDA cross-coupled level shifter with no static current |
 | `tbq_integrator` | INP INN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B RESET VDDA VSSA | op-amp, input cell, capacitors and their shorts, which RESET closes, drawn in `layout/tbq_integrator.tcl` |
-| `tbq_summer` | INP INN BPP BPN LPP LPN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B VDDA VSSA | summer op-amp with cells G3 to G6, each doubled, and one damping cell beside G3 |
+| `tbq_summer` | INP INN BPP BPN LPP LPN OUTP OUTN DRIVEP DRIVEN VTUNE_I VB_I VCM VBP VBPC VBN EN EN_B DAMP_B VDDA VSSA | summer op-amp with cells G3 to G6, each doubled, one damping cell beside G3, and the start damping pair GD, whose gates DAMP_B low joins to VTUNE_I and VB_I |
 | `tbq_core` | the ports of tbq_filter, then DRIVE_HPP DRIVE_HPN DRIVE_BPP DRIVE_BPN DRIVE_LPP DRIVE_LPN | the whole filter with each op-amp's output stage on a pin |
 | `tbq_filter` | see above | tbq_core with each output stage joined to its output |
 
@@ -256,24 +264,37 @@ runs it.
 ## Layout
 
 `layout/tbq_integrator.tcl` draws tbq_integrator from the kit's device generators in
-Magic. The op-amp is placed in mirrored halves with its input pair as a crossed quad of
-18-finger halves, the Czarnul cell as a common-centroid quad with each tuning pair on a
-diagonal, and the capacitor array as an 8 x 4 checkerboard of P and N units inside a ring
-of dummies tied to VSSA, with no shield under it. Every connection is a metal3 stub from a
-device's strap to its net's metal4 bus, placed by hand in the script. Every port and every
-net that a bench probes (the virtual grounds vgp and vgn among them) is labelled on metal4
-in the top cell. The capacitor shorts take their gates from the RESET bus, and each
-op-amp's cascode-gate pull-down sits at the end of the NMOS switch row.
+Magic. The p and n halves are mirror images about the cell's axis, down to the trunks,
+which rise from the capacitor array to the input pair in the order OUTP, vgn, VSSA, vgp,
+OUTN. The virtual grounds vgn and vgp run on their trunks alone, each with the VSSA trunk
+beside it all the way, and the logic lines EN, EN_B and RESET only cross them. The op-amp
+has its input pair as a crossed quad of 18-finger halves and its tail split into two
+halves, one a side. The Czarnul cell is a common-centroid quad with each tuning pair on a
+diagonal, in a ring of 12 dummy devices tied to VSSA, which netgen leaves out. The
+capacitor array is a 10 x 8 checkerboard of P and N units inside a ring of dummies tied to
+VSSA, with no shield under it, and each unit row has five metal5 buses in the trunks'
+order. Every other connection is a metal3 stub from a device's strap to its net's metal4
+bus, placed by the script. The capacitor shorts take their gates from the RESET bus.
 `signoff run signoff/tbq_integrator.toml` requires no violation of the kit's KLayout deck
 or of Magic's full rules, an LVS match by netgen, and the loop row (at least 30 MHz) on the
 extracted netlist at the four corners, and its planted fault must fail LVS. The cell
-measures about 425 by 330 um.
+measures about 409 by 479 um.
+
+`make capacitance` printed, from the sign-off's extracted netlist of commit 87f5e70
+(2026-12-26):
+
+| p side | fF | n side | fF | apart |
+|---|---|---|---|---|
+| vgn | 4435.81 | vgp | 4437.03 | 0.03 % |
+| OUTP | 3876.53 | OUTN | 3877.49 | 0.02 % |
+| vgn to VSSA | 664.72 | vgp to VSSA | 665.35 | 0.09 % |
+| vgn to OUTN | 323.21 | vgp to OUTP | 323.22 | 0.00 % |
 
 ![drawn integrator](doc/tbq_integrator.png)
 
 The picture is rendered by `make picture` from the layout. The planted layout fault
 `tests/faults/capacitor_unit_floating.patch` leaves one capacitor unit's top plate off
-the virtual ground, and LVS catches it.
+the virtual ground, so 39 units remain between vgn and OUTP, and LVS catches it.
 
 ## Documents
 
