@@ -21,13 +21,14 @@ Block diagram
 ::
 
    VTUNE VB --> gate switches (open in power-down) --> every cell
-                                                C 20 pF a side             C 20 pF a side
+                                                C 50 pF a side             C 50 pF a side
  INP/INN --[G3]--+--> summer --HP--[G1]--> band-pass integrator --BP--[G2]--> low-pass integrator --LP
                  +--[G6]<-- HP                            |                                        |
                  +--[G4]<-- BP, crossed <-----------------+                                        |
+                 +--[GD]<-- BP, crossed, while DAMP <-----+                                        |
                  +--[G5]<-- LP <--------------------------------------------------------------------+
  IREF 5 uA --> bias (mirrors, VCM = 7/25 VB) --> three op-amps          [Gi] Czarnul cell
- CLK PD RST_N --> tonebiquad_ctrl (VCCD) --BIAS_EN, RUN--> level shifters --> bias, op-amps, switches
+ CLK PD RST_N --> tonebiquad_ctrl (VCCD) --BIAS_EN, RUN, DAMP--> level shifters --> bias, op-amps, switches
 
 Pins
 ----
@@ -98,8 +99,8 @@ Pins
      - high once the filter has settled after a power-down release
 
 CLK, PD, RST_N and READY are the pins of the control logic tonebiquad_ctrl, which drives
-the filter's BIAS_EN and RUN through level shifters. The filter alone, tbq_filter, takes
-BIAS_EN and RUN at VCCD level in their place.
+the filter's BIAS_EN, RUN and DAMP through level shifters. The filter alone, tbq_filter,
+takes BIAS_EN, RUN and DAMP at VCCD level in their place.
 
 Electrical characteristics
 --------------------------
@@ -120,8 +121,8 @@ The other rows were not run at those currents.
 Tuning
 ------
 
-The band-pass peak follows VTUNE almost linearly from VB up, and VTUNE for 100 kHz lies
-between 2.45 V (ss_cold) and 2.83 V (ss_hot), under the 2.9 V row. The curves join the
+The band-pass peak follows VTUNE almost linearly from VB up, and VTUNE for 100 kHz at each
+corner is given in the characteristics table (row vtune_max), under the 2.9 V limit. The curves join the
 points of the tune bench's search at each corner. Firmware finds VTUNE by the same kind of
 search, or from a stored value for its corner, since the filter has no tuning loop of its
 own.
@@ -135,8 +136,8 @@ The band-pass response from the input pins at the tuned VTUNE at each corner is 
 Power-down and wake-up
 ----------------------
 
-PD and RST_N clear BIAS_EN, RUN and READY at once, with the clock running or stopped. On
-the release of PD the sequencer counts CLK rising edges.
+PD and RST_N clear BIAS_EN, RUN, DAMP and READY at once, with the clock running or
+stopped. On the release of PD the sequencer counts CLK rising edges.
 
 .. list-table::
    :header-rows: 1
@@ -144,15 +145,18 @@ the release of PD the sequencer counts CLK rising edges.
    * - Event
      - Clock edges after the PD release
      - At 1 MHz
-   * - BIAS_EN rises, bias cell, op-amps and cell gates on
+   * - BIAS_EN and DAMP rise, bias cell, op-amps and cell gates on, Q spoiled
      - 2
      - 2 us
    * - RUN rises, capacitors released
      - 10
      - 10 us
+   * - DAMP falls, Q 10
+     - 26
+     - 26 us
    * - READY rises
-     - 74
-     - 74 us
+     - 42
+     - 42 us
 
 The wake-up row counts from the PD release until every output has settled with zero input
 and with a differential input that leaves about 15 mV at LP. In power-down the capacitors
@@ -160,10 +164,12 @@ are shorted, the outputs are pulled to VSSA, the cells' gates are pulled to VSSA
 reference path is open. Between BIAS_EN and RUN the integrators run as followers with
 their capacitors shorted, and the outputs move between VSSA and about 2.1 V, which the
 comparator and ADC must ignore until READY. After RUN every output stays within VCM +-
-0.6 V, and the wakeup bench fails otherwise. READY comes 74 us after the release. The
-outputs settle to the wake-up row's tolerance at the times in the characteristics table,
-so firmware that needs the settled outputs after a wake-up with 15 mV of offset waits for
-the difference after READY. The sign-off run's wake-up figures at each corner are these:
+0.6 V, and the wakeup bench fails otherwise. While DAMP is high a pair of unit cells
+joins the damping cell and holds Q near 0.9, so the outputs settle from the start state
+within a few time constants of 3 us rather than ringing down at Q 10 (2Q/w0 = 32 us).
+When DAMP falls the filter is already near its final state. READY comes 42 us after the
+release, after the outputs have settled to the wake-up row's tolerance at every corner
+in the characteristics table. The sign-off run's wake-up figures at each corner are these:
 
 .. include:: run_figures.rst
    :start-after: .. wakeup

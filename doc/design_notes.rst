@@ -47,9 +47,14 @@ margin measured at full swing at every corner as ``triode_mv``.
 Unit device and tuning range
 ----------------------------
 
-The unit device is W 4 um and L 14 um (56 um2), sized so that the typical corner tunes
-near VTUNE - VB = 0.40 V for low residual square law. The first typical tune run found
-VTUNE = 2.564 V for a 100 kHz peak (``signoff sim`` tune), so VTUNE - VB = 0.41 V.
+The unit device is W 10 um and L 14 um (140 um2), sized so that the typical corner tunes
+near VTUNE - VB = 0.40 V for low residual square law against C = 50 pF a side (40
+cap_mim_m3_1 units of 25 um). The first filter had W 4 um against 20 pF, and its first
+typical tune run found VTUNE = 2.564 V. Raising C and every cell's W by 2.5 together keeps
+f0 at the same VTUNE and lowers the cells' kT/C noise by 4 dB, since the cells set about 90 %
+of it. The resized filter's tune bench on the schematic found VTUNE = 2.542 V at tt
+(commit 51648c0), and with both integrators extracted 2.562 V at tt and 2.809 V at ss_hot
+(commit 87f5e70).
 
 Damping ratio Qd
 ----------------
@@ -96,7 +101,10 @@ built from unit devices in series chains in each device position.
      - 10.11
 
 Chains of 18 and 21 units are used in each device position (156 devices in the damping
-cell). They put Q at 10.11, 10.32, 9.79 and 9.94 at tt, ss_cold, ss_hot and ff_hot, near
+cell). They were kept when the unit went to W 10 um, so G4 stays ratioed to the unit, and
+the resized filter's Q was 10.09 at tt on the schematic (commit 51648c0) and 9.94 to 10.35
+over the four corners with both integrators extracted (commit 87f5e70), so no other ratio
+was changed. The figures below are the 20 pF filter's. They put Q at 10.11, 10.32, 9.79 and 9.94 at tt, ss_cold, ss_hot and ff_hot, near
 the middle of 9 to 11, where chains of 19 gave 9.94 at tt but less at ss_hot. The slope
 dQ/dQd of about 1.0 to 1.9 shows how strongly Q depends on the op-amps' loop lag. The
 last three rows ran on the summer's own branch of the design, before the integrator was
@@ -728,6 +736,29 @@ each PMOS branch now leaks through one off device instead of two (supply bench, 
 The window's low edge lies at VSSA while VCM is 0.60 V, so an output held at VSSA after
 RUN is caught only by the final common-mode check or when VCM sits above 0.60 V.
 
+Start damping
+-------------
+
+The table above was the wake-up of the 20 pF filter, whose 15 mV case rang down at Q 10
+(2Q/w0 = 32 us). The filter now spoils its Q at the start: DAMP from the control logic
+rises with BIAS_EN and falls N3 = 16 cycles after RUN, and while it is high a pair of unit
+cells, crossed like G4, joins the damping cell in the summer. That gives Qd = G6/(G4 + 2G)
+= 2/2.21, about 0.9, and a settling time constant near 3 us. Their gates are joined to
+VTUNE_I and VB_I by pfets, since those nets sit 2.2 to 2.9 V up, and pulled to VSSA by
+W 0.42 um L 8 um nfets, which ramp the cells off over about 0.3 us, so their channel
+charge leaves both terminals alike. When DAMP falls, LP has settled near its final value,
+BP is near zero, and the Q 10 loop has little left to ring down. The model's block run
+measures the pair's weight with DAMP_B low (weight_damp, 0.999 of G6 at tt), and the
+model damps its start by it.
+
+On the schematic (``signoff sim benches/design.toml wakeup --corner tt,ss_hot --schematic
+--samples 0`` on commit 51648c0 with the damping logic built from a scratch copy of the
+RTL that matched the later one in its outputs), the wake-up was 10.9 us with zero input
+and 15.2 us with the 15 mV case at tt, and 17.1 us in both cases at ss_hot, with every
+output within 0.33 to 0.61 V after RUN. The sign-off's figures at the four corners are in
+the datasheet. N1 stays 8, since at ss_hot the summer's output reached VCM only 0.5 us
+before RUN (above), and READY now comes N2 = 32 cycles after RUN, 42 us after the release.
+
 Reference current
 -----------------
 
@@ -898,9 +929,10 @@ Capacitor extraction
 
 The drawn integrator's capacitance is larger in extraction than the kit model of its
 devices gives. An unpowered integrator in the tune bench, with its outputs driven in
-antiphase and its virtual grounds held, reads 21.13 pF a side extracted against 20.22 pF
-on the schematic at tt (``benches/common/replica.spice``), 4.5 % more. Sixteen units of
-55.3 fF, 0.885 pF, make up 4.4 % of it, and the wiring the rest.
+antiphase and its virtual grounds held, reads 52.97 pF a side extracted against 50.58 pF
+on the schematic at tt (``benches/common/replica.spice``, commits 87f5e70 and 51648c0),
+4.7 % more. Forty units of 55.3 fF, 2.21 pF, make up 4.4 % of it, and the wiring the rest.
+The 20 pF filter read 21.13 against 20.22 pF.
 
 Four cap_mim_m3_1 units of 15, 20, 25 and 30 um, each drawn alone by the kit's generator
 and extracted by Magic with no threshold on coupling capacitance, carried 20.56, 35.84,
@@ -914,7 +946,7 @@ potential. This confirms the cause named in Scripted layout with Magic on this k
 (section MIM capacitance in extraction): the term is an artefact of the extraction, and
 silicon does not have it.
 
-Its effect on the filter as simulated, at tt, from ``signoff sim signoff/tonebiquad.toml
+Its effect on the 20 pF filter as simulated, at tt, from ``signoff sim signoff/tonebiquad.toml
 tune --corner tt --samples 0`` with and without ``--schematic``:
 
 .. list-table::
@@ -937,7 +969,8 @@ tune --corner tt --samples 0`` with and without ``--schematic``:
      - 100.82 kHz
 
 At a fixed VTUNE the extracted filter runs 4.3 % slow, and the search pays it back with
-19 mV more VTUNE. Since the ideal biquad takes C from the netlist simulated, the 0.8 %
+19 mV more VTUNE. The resized filter tuned at 2.5422 V on the schematic and 2.5619 V
+extracted at tt, with Q 10.09 and 10.15. Since the ideal biquad takes C from the netlist simulated, the 0.8 %
 between the tuned and the ideal f0 is the same in both columns. It is the op-amps' lag
 less the cells' own term (see Q budget). A capacitor ratio drawn from the same unit with the same strap carries the
 term in both of its parts and keeps its value in extraction, which follows from the fit
