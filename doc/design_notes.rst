@@ -1156,12 +1156,13 @@ reaches 1 %.
 .. include:: range_figures.rst
    :start-after: run make dynamic-range
 
-The transistors meet the 70 dB stretch row at tt, ss_cold and ss_hot and miss it at
-ff_hot. The model reaches 1 % below the transistors at every corner and misses the row at
-tt and ff_hot. It clips BP hard at its limit, where the lone integrator's upper side went
-on past it (Model above); that may account for the gap, which was not traced further. HP
-reaches 1 % first at every corner, as it clips against VSSA. C is not
-changed here: the resized filter takes the row.
+With C at 50 pF a side, every cell 2.5 times wider and the summer's CMFB sense devices at
+W 10 um L 2 um, the transistors' figure is 72.3 to 74.5 dB at the four corners, above the
+71.5 dB aim, against 68.5 to 73.2 dB for the 20 pF filter. The noise fell by 3.2 to 3.3 dB,
+near the 3.4 dB that the cells' kT/C share predicts, and BP's 1 % level moved by -1.9 to
++0.5 dB. HP still reaches 1 % first at ss_cold, ss_hot and ff_hot, now within 0.6 dB of
+BP's own 1 % level, where it came 1.0 to 2.4 dB before it, and BP reaches 1 % first at tt. The model's figure
+is in the table beside them.
 
 Logic and flow
 --------------
