@@ -167,3 +167,11 @@ order in which they were met. The notes on the present design are in ``doc/desig
      - Integrator drivers at L 1 um (W 336 um) with their replica at the same density, and
        summer drivers W 1200 um. Fewer Miller units were tried first and traded margin for
        bandwidth (see Compensation).
+   * - The model bench's start transient of the lone blocks ran for over 20 minutes at tt
+       once the summer held the start damping pair, and its 5 us part alone did not finish
+       in 15 minutes.
+     - Not traced. Runs of the same deck without the pair or without its pfet passes took
+       seconds, and so did the deck with the summer's DAMP_B pin driven through a 0 V
+       source rather than tied to the VDDA node.
+     - The blocks drive DAMP_B through a 0 V source, which the block run also sets to
+       measure the pair's weight. The start transient now takes about 9 s.

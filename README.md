@@ -231,7 +231,7 @@ by BIAS_EN and the shorts are opened later by RUN.
 | func | `benches/func.sp` through `benches/sequence.py` | gain_bp, in a 24-cycle 100 kHz burst after a wake-up by the logic, read over its last four cycles |
 | psrr | `benches/psrr.sp` | psrr_db, the centre gain over the gain from VDDA to BP at 100 kHz |
 | noise | `benches/noise.sp` | vn_bp_uv, vn_bp_corrected_uv and vn_bp_ideal_uv over 1 to 200 kHz at 100 points a decade, the ideal biquad with the C of the netlist simulated, after cell_noise_ratio and resistor_noise_ratio from a cell and a poly resistor alone, and it fails when the cell's ratio is not a number or lies outside 0.6 to 1.05 |
-| model | `benches/model.py` | f0_err_pct of the model against the whole filter at the VTUNE that it finds, from parameters that it takes from the blocks alone (`benches/model_blocks.sp`, `benches/model_start.sp`): the integrators and summer at f0, each op-amp's offset, the unit cell's curve to fifth order, the summer's limit from a dc sweep and the integrators' from half a period of a tone each way, and the start-up delay; then the model's Q, wake-up (t_wake_us), LP THD (thd_lp_db) and dr_bp_db from its 1 % THD point over the corrected noise of `benches/noise.sp` |
+| model | `benches/model.py` | f0_err_pct of the model against the whole filter at the VTUNE that it finds, from parameters that it takes from the blocks alone (`benches/model_blocks.sp`, `benches/model_start.sp`): the integrators and summer at f0, each op-amp's offset, the unit cell's curve to fifth order, the summer's limit from a dc sweep and the integrators' from half a period of a tone each way, the start damping pair's weight with DAMP_B low, and the start-up delay; then the model's Q, wake-up (t_wake_us), LP THD (thd_lp_db) and dr_bp_db from its 1 % THD point over the corrected noise of `benches/noise.sp` |
 | model_q | `benches/model.py q` | q of the model from the blocks that its Q needs, a short bench for the summer_low_cell_missing fault |
 | logic | `benches/logic.py` | failures of the self-checking bench `tests/logic/tonebiquad_bench.sv` around the logic and the model, and unknown_outputs of the reset test `tests/logic/tonebiquad_reset.sv`, in Icarus |
 | flow | `flow/flow.py` | slack_slow_ns, slack_fast_ns, violations and leakage_hot_na of the logic after the stock OpenROAD flow on sky130hd |
