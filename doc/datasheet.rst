@@ -115,8 +115,9 @@ with junction areas and estimated wire loads.
 
 .. include:: characteristics.rst
 
-The rows of the tune, stab, thd and func benches also hold at IREF 4.5 and 5.5 uA at tt.
-The other rows were not run at those currents.
+The rows of the tune, stab and thd benches also hold at IREF 4 and 6 uA at ss_cold,
+ss_hot, ff_hot and the fs crossings, as the design notes give. The other rows were not run
+at those currents.
 
 Tuning
 ------

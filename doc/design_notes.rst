@@ -54,7 +54,7 @@ typical tune run found VTUNE = 2.564 V. Raising C and every cell's W by 2.5 toge
 f0 at the same VTUNE and lowers the cells' kT/C noise by 4 dB, since the cells set about 90 %
 of it. The resized filter's tune bench on the schematic found VTUNE = 2.542 V at tt
 (commit 51648c0), and with both integrators extracted 2.562 V at tt and 2.809 V at ss_hot
-(commit 87f5e70).
+(commit da384a0).
 
 Damping ratio Qd
 ----------------
@@ -103,7 +103,7 @@ built from unit devices in series chains in each device position.
 Chains of 18 and 21 units are used in each device position (156 devices in the damping
 cell). They were kept when the unit went to W 10 um, so G4 stays ratioed to the unit, and
 the resized filter's Q was 10.09 at tt on the schematic (commit 51648c0) and 9.94 to 10.35
-over the four corners with both integrators extracted (commit 87f5e70), so no other ratio
+over the four corners with both integrators extracted (commit da384a0), so no other ratio
 was changed. The figures below are the 20 pF filter's. They put Q at 10.11, 10.32, 9.79 and 9.94 at tt, ss_cold, ss_hot and ff_hot, near
 the middle of 9 to 11, where chains of 19 gave 9.94 at tt but less at ss_hot. The slope
 dQ/dQd of about 1.0 to 1.9 shows how strongly Q depends on the op-amps' loop lag. The
@@ -116,7 +116,7 @@ Q budget
 
 Q is set by the cells' conductance ratio and moved by three terms: the cells' and damping
 chains' own reactance, the op-amps' loop phase, and extraction. Each term below is the
-step from the row above it, at tt.
+step from the row above it, at tt, on the 20 pF filter.
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +147,8 @@ The cells' and chains' term grows with frequency. In the same scratch run the se
 first two steps gave Q 9.64 at 15.5 kHz (VTUNE 2.2 V) and 8.23 at 195 kHz (2.95 V), so the
 loss is reactive, as from the damping chains acting as distributed RC lines, whose path
 lags 0.060 rad at f0 in the model bench's summer run. The op-amps' term follows their
-bandwidth. Q was run at the two crossings where the least op-amp UGB is lowest and
-highest, with ``signoff sim benches/design.toml tune stab --corner
+bandwidth. On the 20 pF filter, Q was run at the two crossings where the least op-amp UGB
+is lowest and highest, with ``signoff sim benches/design.toml tune stab --corner
 ff_hot_passives_high,fs_cold --samples 0`` on the present netlist, integrators extracted.
 
 .. list-table::
@@ -762,50 +762,111 @@ before RUN (above), and READY now comes N2 = 32 cycles after RUN, 42 us after th
 Reference current
 -----------------
 
-The op-amps' currents follow IREF, while VCM and the cells' gates do not. A run of
-``signoff sim signoff/tonebiquad.toml tune stab thd func --corner tt --samples 0 --at
-reference_current=4.5u,5.5u``, with the integrators extracted, holds every row of those
-benches at 5 uA +- 10 %. The offset, wake-up, supply and PSRR benches, the mismatch
-samples and the other corners were not run at those currents.
+The op-amps' currents follow IREF, while VCM and the cells' gates do not. The resized
+filter was run at IREF 4 and 6 uA (5 uA +- 20 %) at ss_cold, ss_hot, ff_hot and the two fs
+crossings, with the integrators extracted and no mismatch (``signoff sim
+benches/design.toml tune stab thd --corner ss_cold,ss_hot,ff_hot,fs_cold,fs_hot --samples 0
+--at reference_current=4u,6u`` on commit 4ff8df9, 2026-12-26). Every row of those benches
+is met in all ten runs. The op-amp columns hold the least of the three op-amps.
 
 .. list-table::
    :header-rows: 1
 
-   * - IREF
+   * - Corner, IREF
      - vtune_v
      - q
-     - gain_bp
      - thd_db
      - triode_mv
      - least pm_dm
      - least ugb
-   * - 4.5 uA
-     - 2.569
+     - least DC gain
+   * - ss_cold, 4 uA
+     - 2.443
+     - 10.64
+     - -69.6
+     - 79.9
+     - 74.0 deg
+     - 40.3 MHz
+     - 72.2 dB
+   * - ss_cold, 6 uA
+     - 2.442
+     - 10.16
+     - -69.0
+     - 78.7
+     - 56.2 deg
+     - 57.4 MHz
+     - 74.2 dB
+   * - ss_hot, 4 uA
+     - 2.810
+     - 10.41
+     - -74.4
+     - 246.4
+     - 67.0 deg
+     - 32.4 MHz
+     - 69.6 dB
+   * - ss_hot, 6 uA
+     - 2.808
+     - 9.89
+     - -75.0
+     - 246.0
+     - 50.2 deg
+     - 46.4 MHz
+     - 70.7 dB
+   * - ff_hot, 4 uA
+     - 2.658
      - 10.23
-     - 10.38
-     - -72.3
-     - 183.2
-     - 63.6 deg
-     - 36.7 MHz
-   * - 5.0 uA
-     - 2.569
-     - 10.12
-     - 10.29
-     - -72.3
-     - 183.0
-     - 63.1 deg
-     - 39.5 MHz
-   * - 5.5 uA
-     - 2.569
-     - 10.02
-     - 10.21
-     - -72.3
-     - 182.9
-     - 62.5 deg
-     - 42.2 MHz
+     - -74.4
+     - 284.6
+     - 66.7 deg
+     - 33.2 MHz
+     - 69.3 dB
+   * - ff_hot, 6 uA
+     - 2.657
+     - 9.75
+     - -75.1
+     - 285.0
+     - 64.1 deg
+     - 45.8 MHz
+     - 70.5 dB
+   * - fs_cold, 4 uA
+     - 2.408
+     - 10.37
+     - -70.0
+     - 56.9
+     - 74.8 deg
+     - 42.0 MHz
+     - 72.2 dB
+   * - fs_cold, 6 uA
+     - 2.407
+     - 9.95
+     - -73.7
+     - 56.5
+     - 65.5 deg
+     - 58.2 MHz
+     - 73.9 dB
+   * - fs_hot, 4 uA
+     - 2.732
+     - 10.14
+     - -75.7
+     - 225.4
+     - 67.9 deg
+     - 33.3 MHz
+     - 69.1 dB
+   * - fs_hot, 6 uA
+     - 2.730
+     - 9.68
+     - -77.7
+     - 228.9
+     - 59.6 deg
+     - 46.8 MHz
+     - 70.1 dB
 
-The 5.0 uA row comes from the clean-clone sign-off run with 50 ns transient steps that
-the other two rows were run with, not from the run in the README's results table.
+At 4 uA the least UGB falls to 32.4 MHz at ss_hot, under the 35 MHz aim though above the
+30 MHz row, and the summer's DC gain to 69.1 to 69.6 dB at the hot corners, under the 70 dB
+aim. At 6 uA the least margin is 50.2 degrees at ss_hot. Q moves by about -0.5 from 4 to
+6 uA, as the op-amps' lag falls with their bandwidth. The offset, wake-up, supply, function
+and PSRR benches and the mismatch samples were not run at these currents. The 20 pF filter
+held the same rows at 4.5 and 5.5 uA at tt.
 
 Crossings
 ---------
@@ -815,10 +876,12 @@ with no mismatch, at the crossings that the specification's ranges allow and the
 not hold, and the supply bench at the two crossings of VDDA and VCCD. Its corners are
 defined in ``benches/design.toml``, and the integrators run extracted as in the sign-off.
 Every row that these benches give is met at every crossing, so no corner was added to the
-sign-off and none is pending. The least margins are the triode margin at fs_cold,
-55.9 mV, and the UGB at ff_hot with res and cap high, 34.0 MHz. The op-amp columns hold
-the least of the three op-amps. The supply bench takes i_pd at 85 C and 3.6 V, as its row
-says, and i_active at the crossing's own supply.
+sign-off and none is pending. On the resized filter (the two ``signoff sim`` runs of ``make
+crossings``, run by hand with ``-j 5`` and ``-j 2``, commit 4ff8df9, 2026-12-26) the least margins are the
+triode margin at fs_cold, 56.5 mV, and the UGB at ff_hot with res and cap high, 36.6 MHz.
+The least in-place DC gain is 69.8 dB, the summer's at ff_hot with res and cap high, under
+the 70 dB aim. The op-amp columns hold the least of the three op-amps. The supply bench
+takes i_pd at 85 C and 3.6 V, as its row says, and i_active at the crossing's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -835,94 +898,95 @@ says, and i_active at the crossing's own supply.
      - i_active, i_pd
    * - ss_cold_high
      - ss, -40 C, 3.6 V, res and cap high
-     - 2.450
-     - 84.6
-     - 10.24
-     - -70.7
-     - 66.3
-     - 62.1
-     - 44.3
-     - 5.13 mA, 2.1 nA
+     - 2.442
+     - 87.9
+     - 10.29
+     - -71.5
+     - 62.2
+     - 77.2
+     - 46.8
+     - 5.13 mA, 2.6 nA
    * - ff_hot_low
      - ff, 85 C, 3.0 V, res and cap low
-     - 2.662
-     - 273.3
+     - 2.657
+     - 280.5
      - 9.96
-     - -72.7
-     - 55.3
-     - 61.9
-     - 37.4
-     - 4.77 mA, 4.2 nA
+     - -75.0
+     - 65.5
+     - 71.7
+     - 41.0
+     - 4.77 mA, 6.2 nA
    * - ff_cold
      - ff, -40 C, 3.6 V, res and cap low
-     - 2.376
-     - 118.0
-     - 10.27
-     - -70.2
-     - 61.9
-     - 67.0
-     - 46.0
+     - 2.374
+     - 123.5
+     - 10.29
+     - -68.8
+     - 72.6
+     - 73.8
+     - 50.1
      - not run
    * - sf_cold
      - sf, -40 C, 3.3 V
-     - 2.412
-     - 127.0
-     - 10.48
-     - -66.7
-     - 67.3
-     - 70.1
-     - 43.7
+     - 2.407
+     - 133.3
+     - 10.51
+     - -63.7
+     - 77.7
+     - 75.5
+     - 46.3
      - not run
    * - sf_hot
      - sf, 85 C, 3.3 V
-     - 2.740
-     - 289.9
-     - 10.16
-     - -72.9
-     - 61.8
-     - 68.9
-     - 34.9
+     - 2.730
+     - 296.3
+     - 10.18
+     - -73.7
+     - 69.0
+     - 73.7
+     - 37.5
      - not run
    * - fs_cold
      - fs, -40 C, 3.3 V
-     - 2.413
-     - 55.9
-     - 10.08
-     - -68.5
-     - 65.3
-     - 66.9
-     - 46.8
+     - 2.408
+     - 56.5
+     - 10.12
+     - -72.3
+     - 70.7
+     - 75.6
+     - 50.5
      - not run
    * - fs_hot
      - fs, 85 C, 3.3 V
-     - 2.741
-     - 217.5
-     - 9.82
-     - -73.0
-     - 59.0
-     - 67.9
-     - 36.8
+     - 2.731
+     - 227.1
+     - 9.86
+     - -77.0
+     - 64.0
+     - 73.9
+     - 40.4
      - not run
    * - ss_hot_passives_low
      - ss, 85 C, 3.0 V, res and cap low
-     - 2.674
-     - 234.7
-     - 9.76
-     - -72.5
-     - 53.6
-     - 61.9
-     - 38.5
+     - 2.661
+     - 243.6
+     - 9.79
+     - -76.2
+     - 63.7
+     - 71.2
+     - 42.1
      - not run
    * - ff_hot_passives_high
      - ff, 85 C, 3.6 V, res and cap high
-     - 2.809
-     - 279.9
-     - 10.22
-     - -72.8
-     - 63.1
-     - 70.7
-     - 34.0
+     - 2.803
+     - 286.9
+     - 10.23
+     - -73.5
+     - 61.8
+     - 75.8
+     - 36.6
      - not run
+
 
 Capacitor extraction
 --------------------
@@ -930,7 +994,7 @@ Capacitor extraction
 The drawn integrator's capacitance is larger in extraction than the kit model of its
 devices gives. An unpowered integrator in the tune bench, with its outputs driven in
 antiphase and its virtual grounds held, reads 52.97 pF a side extracted against 50.58 pF
-on the schematic at tt (``benches/common/replica.spice``, commits 87f5e70 and 51648c0),
+on the schematic at tt (``benches/common/replica.spice``, commits da384a0 and 51648c0),
 4.7 % more. Forty units of 55.3 fF, 2.21 pF, make up 4.4 % of it, and the wiring the rest.
 The 20 pF filter read 21.13 against 20.22 pF.
 
