@@ -175,3 +175,8 @@ order in which they were met. The notes on the present design are in ``doc/desig
        source rather than tied to the VDDA node.
      - The blocks drive DAMP_B through a 0 V source, which the block run also sets to
        measure the pair's weight. The start transient now takes about 9 s.
+   * - The summer's CMFB tail cascode sat 1.1 mV out of saturation at ss_hot at full swing.
+     - The sense and reference devices went from W 20 um L 1 um to W 10 um L 2 um for a
+       linear range at full swing, and their larger overdrive raised the tail node.
+     - W 15 um L 2 um, which leaves the cascode 98.6 mV of margin at ss_hot and keeps the
+       overdrive near 0.45 V, against about 0.27 V at L 1 um.

@@ -41,15 +41,16 @@ xmiller_n_2 zero_n OUTN sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
 * common mode feedback
 * pmos differential-difference pairs at 40 uA a side
-* w 10 l 2 sense devices, overdrive near 0.55 V, stay linear over vcm +- 0.3 V at full swing
+* w 15 l 2 sense devices, overdrive near 0.45 V, stay linear over vcm +- 0.3 V at full swing
+* and leave the cmfb tail cascode in saturation at ss_hot
 xcm_tail_p cm_tail_mid_p bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_tail_cascode_p cm_tail_p bias_pc cm_tail_mid_p VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-xcm_sense_p cmfb SENSEP cm_tail_p cm_tail_p sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2 ad=2.9 as=5.8 pd=11.16 ps=22.32
-xcm_reference_p cm_return VCM cm_tail_p cm_tail_p sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2 ad=2.9 as=5.8 pd=11.16 ps=22.32
+xcm_sense_p cmfb SENSEP cm_tail_p cm_tail_p sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2 nf=2 ad=4.35 as=8.7 pd=16.16 ps=32.32
+xcm_reference_p cm_return VCM cm_tail_p cm_tail_p sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2 nf=2 ad=4.35 as=8.7 pd=16.16 ps=32.32
 xcm_tail_n cm_tail_mid_n bias_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
 xcm_tail_cascode_n cm_tail_n bias_pc cm_tail_mid_n VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=11.6 pd=21.16 ps=42.32
-xcm_sense_n cmfb SENSEN cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2 ad=2.9 as=5.8 pd=11.16 ps=22.32
-xcm_reference_n cm_return VCM cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=2 ad=2.9 as=5.8 pd=11.16 ps=22.32
+xcm_sense_n cmfb SENSEN cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2 nf=2 ad=4.35 as=8.7 pd=16.16 ps=32.32
+xcm_reference_n cm_return VCM cm_tail_n cm_tail_n sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2 nf=2 ad=4.35 as=8.7 pd=16.16 ps=32.32
 * diodes as the cmfb loads
 xcm_diode cmfb cmfb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=6 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08
 xcm_return cm_return cm_return VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=288 l=6 nf=24 ad=83.52 as=90.48 pd=301.92 ps=327.08

@@ -86,7 +86,7 @@ From signoff run signoff/tonebiquad.toml on commit b79415b, 2026-12-26.
 | flow_violations | <= 0 | 0 |  |  |  | routed logic |
 | psrr | >= 40 (stretch) dB | 67.08 to 70.77 (10 samples) |  |  |  | extracted tbq_integrator |
 | dynamic_range | >= 70 (stretch) dB | 69.03 | 70.05 | 70.24 | 67.85 | model, from the extracted tbq_integrator |
-| psrr_nominal (project) | >= 40 dB | 67.83 |  |  |  | extracted tbq_integrator |
+| psrr_nominal (project) | >= 80 dB | 67.83 |  |  |  | extracted tbq_integrator |
 | model_q (project) | >= 9 and <= 11 | 10.17 | 10.34 | 10.09 | 9.98 | model, from the extracted tbq_integrator |
 | f0_loop | >= -1 and <= 1 % | not run: the on-chip tuning loop is not built yet, so the tuneloop bench does not exist | | | | |
 | q_loop | >= 9 and <= 11 | not run: the on-chip tuning loop is not built yet, so the tuneloop bench does not exist | | | | |
