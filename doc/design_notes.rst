@@ -370,7 +370,8 @@ up to 165 mV at full swing. The CMFB share of the loads, its diode and the dump 
 the reference devices now run at low current density, so the cmfb node sits at 0.8 to 1.0
 V, while the fixed share on VBN stays long and in strong inversion for offset. In the
 integrator op-amp they are W 96 um, L 4 um at 40 uA, with the sense and reference devices
-at L 2 um, and in the summer W 288 um, L 6 um at 40 uA. A 2:1 mirror from the summer's
+at L 2 um, and in the summer W 288 um, L 6 um at 40 uA, with its sense and reference
+devices at W 15 um L 2 um. A 2:1 mirror from the summer's
 diode to its loads, tried first, kept the margin but halved the CMFB's static gain and
 doubled the output common-mode spread under mismatch, so both op-amps use 1:1 mirrors.
 ``make margins`` gives the least margin of every op-amp device at full swing, with VCM
@@ -387,43 +388,48 @@ raised by its 3 sigma of 2.1 mV.
      - Triode margin
      - VCM raised
    * - tt
-     - 168.9 mV
-     - 153.3 mV
-     - 157.1 mV
-     - 446.7 mV
-     - 180.4 mV
+     - 193.2 mV
+     - 190.6 mV
+     - 192.4 mV
+     - 452.5 mV
+     - 185.4 mV
      - 0.6007 V
    * - ss_cold
-     - 203.3 mV
-     - 191.0 mV
-     - 196.3 mV
+     - 180.0 mV
+     - 209.2 mV
+     - 209.4 mV
      - 540.2 mV
-     - 71.8 mV
+     - 74.7 mV
      - 0.6011 V
    * - ss_hot
-     - 148.8 mV
-     - 121.9 mV
-     - 125.5 mV
-     - 420.9 mV
-     - 233.1 mV
+     - 98.6 mV
+     - 159.8 mV
+     - 162.2 mV
+     - 420.1 mV
+     - 241.0 mV
      - 0.6014 V
    * - ff_hot
-     - 138.1 mV
-     - 119.7 mV
-     - 123.1 mV
-     - 363.7 mV
-     - 276.7 mV
+     - 164.5 mV
+     - 162.8 mV
+     - 164.6 mV
+     - 373.4 mV
+     - 283.6 mV
      - 0.6001 V
 
-The op-amp columns hold each op-amp's least saturation margin, VDS - VDSAT of the device
-with the least, over the transient, and at every corner that device is a second-stage
-driver at the bottom of the output swing. The triode nulling devices are left out, since
+The table comes from ``make margins`` on the resized filter, commit 1ffd36b
+(2026-12-26). The op-amp columns hold each op-amp's least saturation margin, VDS - VDSAT
+of the device with the least, over the transient. In the integrators that device is a
+second-stage driver at the bottom of the output swing. In the summer it is the CMFB tail
+cascode at ss_cold and ss_hot, since the sense and reference devices now run at W 15 um
+L 2 um (overdrive about 0.45 V) to stay linear at full swing, where W 20 um L 1 um let
+HP's common mode move 44 to 181 mVpp. At W 10 um L 2 um that cascode left saturation by
+1.1 mV at ss_hot (failure log). The triode nulling devices are left out, since
 they are meant to be in triode. The CMFB sense column holds the least of the six sense
 devices. The table is printed by ``make margins`` (with ``benches/collect.py``), which
 runs the tune bench's full-swing transient with ``signoff sim --schematic`` at the four
 corners, and the CMFB sense column is read from the same runs' logs. The runs swing each output
 VCM +- 0.25 V. A swing of VCM +- 0.3 V lowers a sense device's gate by 50 mV more, which
-the least sense margin, 363.7 mV at ff_hot, holds with room to spare. That wider swing was
+the least sense margin, 373.4 mV at ff_hot, holds with room to spare. That wider swing was
 not run.
 
 Compensation
