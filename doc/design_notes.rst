@@ -422,7 +422,7 @@ of the device with the least, over the transient. In the integrators that device
 second-stage driver at the bottom of the output swing. In the summer it is the CMFB tail
 cascode at ss_cold and ss_hot, since the sense and reference devices now run at W 15 um
 L 2 um (overdrive about 0.45 V) to stay linear at full swing, where W 20 um L 1 um let
-HP's common mode move 44 to 181 mVpp. At W 10 um L 2 um that cascode left saturation by
+HP's common mode move 44 to 181 mVpp (design review, row D13). At W 10 um L 2 um that cascode left saturation by
 1.1 mV at ss_hot (failure log). The triode nulling devices are left out, since
 they are meant to be in triode. The CMFB sense column holds the least of the six sense
 devices. The table is printed by ``make margins`` (with ``benches/collect.py``), which

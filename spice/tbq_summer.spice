@@ -14,8 +14,9 @@ xg4b BPN BPP vgn vgp VTUNE_I VB_I VSSA tbq_damping
 xdamp_a BPN BPP vgn vgp damp_tune damp_bias VSSA tbq_czarnul
 xdamp_b BPN BPP vgn vgp damp_tune damp_bias VSSA tbq_czarnul
 * pfet passes, since the gate nets sit 2.2 to 2.9 V up
-xdamp_tune_pass damp_tune DAMP_B VTUNE_I VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-xdamp_bias_pass damp_bias DAMP_B VB_I VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+* wells on their sources: with them on VDDA the lone blocks' transients stalled in ngspice
+xdamp_tune_pass damp_tune DAMP_B VTUNE_I VTUNE_I sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+xdamp_bias_pass damp_bias DAMP_B VB_I VB_I sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.16 as=1.16 pd=5.16 ps=5.16
 * w 0.42 l 8 pull-downs ramp the cells off over about 0.3 us, so their channel charge leaves both terminals alike
 xdamp_tune_off damp_tune DAMP_B VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.2436 as=0.2436 pd=2 ps=2
 xdamp_bias_off damp_bias DAMP_B VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.2436 as=0.2436 pd=2 ps=2
