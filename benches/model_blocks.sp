@@ -141,9 +141,9 @@ let summer_low_im = {$plot_ac}.summer_low_im
 * vsweep_back drives the other side
 if sweeps_on > 0.5
   save cell_v1 cell_v2 sum_outp sum_outn band_outp band_outn low_outp low_outn vcell_x#branch vcell_y#branch
-  dc vsweep 0 1.8 0.05
+  dc vsweep 0 1.3 0.05
   wrdata sweep_up.txt i(vcell_x) - i(vcell_y) v(cell_v1) - v(cell_v2) v(sum_outp) v(sum_outn) v(band_outp) v(band_outn) v(low_outp) v(low_outn)
-  dc vsweep_back 0 1.8 0.05
+  dc vsweep_back 0 1.3 0.05
   wrdata sweep_down.txt i(vcell_x) - i(vcell_y) v(cell_v1) - v(cell_v2) v(sum_outp) v(sum_outn) v(band_outp) v(band_outn) v(low_outp) v(low_outn)
 end
 * the integrators' limits from half a period of the tone each way, since a lone integrator's dc sweep

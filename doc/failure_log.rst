@@ -180,3 +180,10 @@ order in which they were met. The notes on the present design are in ``doc/desig
        linear range at full swing, and their larger overdrive raised the tail node.
      - W 15 um L 2 um, which leaves the cascode 98.6 mV of margin at ss_hot and keeps the
        overdrive near 0.45 V, against about 0.27 V at L 1 um.
+   * - The model bench's summer sweep stopped short of HP's limit, its lower side at 0.14 V,
+       and the model gave no dynamic range.
+     - The wider cells' input conductance, about 4.5 kohm a side, divides the sweep's drive
+       with the bench's 1 kohm sources.
+     - The summer takes 0.55 of the sweep a side. A sweep widened to 1.8 V for every block
+       reached the limit too, but drove the integrators so far that each of its points
+       needed gmin stepping, and the blocks' run at ss_hot had not finished in 12 minutes.

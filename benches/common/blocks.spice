@@ -44,8 +44,9 @@ vsum_damp vdda sum_damp_b dc 0
 .param input_common=0.6
 vsum_sourcep sum_sourcep 0 dc {input_common} ac 0.5
 vsum_sourcen sum_sourcen 0 dc {input_common} ac 0.5 180
-esum_sweepp sum_drivep sum_sourcep sweep sweep_back 0.4
-esum_sweepn sum_driven sum_sourcen sweep sweep_back -0.4
+* 0.55 of the sweep a side, since the summer's input cells, about 4.5 kohm a side, load its 1 kohm sources
+esum_sweepp sum_drivep sum_sourcep sweep sweep_back 0.55
+esum_sweepn sum_driven sum_sourcen sweep sweep_back -0.55
 rsum_sourcep sum_drivep sum_inp 1k
 rsum_sourcen sum_driven sum_inn 1k
 vsum_bpp sum_bpp common dc 0 ac 0
