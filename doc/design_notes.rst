@@ -1234,6 +1234,13 @@ near the 3.4 dB that the cells' kT/C share predicts, and BP's 1 % level moved by
 BP's own 1 % level, where it came 1.0 to 2.4 dB before it, and BP reaches 1 % first at tt. The model's figure
 is in the table beside them.
 
+The table's run had the summer's CMFB sense devices at W 10 um L 2 um. After they went to
+W 15 um (commit 4e734b8), ``make dynamic-range`` gave 73.12 dB at tt and 72.29 dB at ff_hot,
+with HP first at ff_hot, against 73.08 and 72.28 dB in the table. Its ss_cold and ss_hot
+runs passed the sign-off tool's 30-minute limit with a clean-clone run beside them on the
+machine and gave no figure, and they were not run again. The table keeps the run on
+commit 4ff8df9.
+
 Logic and flow
 --------------
 

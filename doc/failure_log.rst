@@ -187,3 +187,11 @@ order in which they were met. The notes on the present design are in ``doc/desig
      - The summer takes 0.55 of the sweep a side. A sweep widened to 1.8 V for every block
        reached the limit too, but drove the integrators so far that each of its points
        needed gmin stepping, and the blocks' run at ss_hot had not finished in 12 minutes.
+   * - With the start damping pair's wells on their sources, the model bench's start
+       transient still stalled at ff_hot in the clean-clone run, over 7 minutes where a
+       deck differing only in the summer's sweep gain and the last digits of its nodesets
+       took 19 s.
+     - Trapezoidal integration's time step collapsed in the lone blocks' transient and did
+       not recover; the same deck with a 20 ns maximum step stalled too.
+     - The model's block and start decks integrate by gear. The stalled deck then took
+       22 s.

@@ -16,8 +16,9 @@ the gains.
 
 `make` builds the logic and the drawn integrator and runs the tune, thd, noise, model and
 logic benches at typical, printing a line as each bench starts and ends. On a clean clone
-of commit 6771c6c (2026-12-26) it took 7.4 minutes, the model bench 4.2 of them, with a
-mismatch run beside it on the same 8-core machine.
+of commit 6771c6c (2026-12-26), the 20 pF filter before the resize, it took 7.4 minutes,
+the model bench 4.2 of them, with a mismatch run beside it on the same 8-core machine. It
+was not timed again on the resized filter.
 `make test` runs the unit tests and then the whole sign-off on each configuration in
 `signoff/`, which is what CI runs (`.ci/run`).
 
