@@ -195,3 +195,9 @@ order in which they were met. The notes on the present design are in ``doc/desig
        not recover; the same deck with a 20 ns maximum step stalled too.
      - The model's block and start decks integrate by gear. The stalled deck then took
        22 s.
+   * - In the clean-clone sign-off run on commit d822bde, offset sample 19 at tt stopped on
+       the offset bench's guard, an output common mode 59 mV from VCM.
+     - The summer's CMFB sense devices went from W 20 um L 1 um to W 15 um L 2 um for a
+       linear range at full swing, which leaves about 0.6 of their gm, so the CMFB turns a
+       given tail-to-load mismatch current into a larger common-mode error.
+     - Not fixed yet. The offset row stands pending with this cause.
