@@ -109,7 +109,8 @@ Every row of the specification over the four corners of the sign-off (tt at 3.3 
 27 C, ss_cold at 3.0 V and -40 C with resistors and capacitors high, ss_hot at 3.0 V and
 85 C with them high, ff_hot at 3.6 V and 85 C with them low), with IREF 5 uA. The figures
 come from the last clean-clone sign-off run of ``.ci/run`` and are kept in
-``doc/values.csv``. Typical is the tt figure where the row has one. Both integrators run as
+``doc/values.csv``. That run is of the 20 pF filter, before the resize to 50 pF a side,
+since no sign-off run of the resized filter has passed yet (see the README). Typical is the tt figure where the row has one. Both integrators run as
 the drawn and extracted tbq_integrator, the summer, bias and level shifters as schematics
 with junction areas and estimated wire loads.
 

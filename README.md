@@ -95,10 +95,15 @@ From signoff run signoff/tonebiquad.toml on commit b79415b, 2026-12-26.
 | pm_loop | >= 45 deg | not run: the on-chip tuning loop is not built yet, so the stabloop bench does not exist | | | | |
 <!-- end of the results table -->
 
-Every binding row of the specification is met at every corner of the lock. The stretch
-row dynamic_range, the model's BP level at 1 % THD over the integrated noise, is missed at
-some corners, as the table shows, and the design notes give the transistors' own figure
-beside it. The four rows of the on-chip tuning loop stand pending, since the loop is not
+The table above is the run of the 20 pF filter, before C went to 50 pF a side and every
+cell to W 10 um. No sign-off run of the resized filter has passed yet, so the table was
+not regenerated. The clean-clone run on commit d822bde (2026-12-26) met every row it ran
+but offset, whose tt mismatch sample 19 stopped on the offset bench's working-point guard
+with an output common mode 59 mV from VCM, and it found the damping_uncrossed fault patch
+out of date. That row stands pending with its cause, and the patch was rebased after the
+run. In that run the model's dynamic range was 72.6 to 74.7 dB at the four corners, PSRR
+79.5 to 97.5 dB over ten samples and 106.5 dB with no mismatch, and the wake-up 15.2 to
+16.5 us. The four rows of the on-chip tuning loop stand pending, since the loop is not
 built yet, and so do its cells.
 
 ## Sign-off
@@ -107,9 +112,11 @@ The project needs the machine's `signoff` command (`signoff help`), which judges
 row and check. Its last line is the verdict, and only SIGNOFF PASS is signed off. While
 rows are pending the verdict is SIGNOFF OPEN. `signoff/pending` lists every row, cell and
 fault not built or not met yet, with its reason, and `.ci/run` prints it first.
-The clean-clone sign-off runs on commits f277988 and b79415b (2026-12-26) ended SIGNOFF
-PASS for tbq_integrator and SIGNOFF OPEN for tonebiquad, whose only open items are the
-four rows of the tuning loop.
+The clean-clone sign-off runs on commits f277988 and b79415b (2026-12-26), of the 20 pF
+filter, ended SIGNOFF PASS for tbq_integrator and SIGNOFF OPEN for tonebiquad, whose only
+open items were the four rows of the tuning loop. The run on commit d822bde, of the
+resized filter, ended SIGNOFF PASS for tbq_integrator and SIGNOFF FAIL for tonebiquad on
+the offset sample and the fault patch named above, in 31.4 minutes and 170 CPU-minutes.
 
 ## Building and testing
 
