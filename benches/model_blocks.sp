@@ -11,7 +11,7 @@ vtones tones_value 0 {tones}
 set num_threads=1
 * a failed operating point stops the run, where ngspice would take a 10 us transient for one
 optran 1 1 1 0 10u 0
-* gear integration, since trapezoidal steps collapsed in the lone blocks' start at ff_hot and never recovered
+* gear integration, since trapezoidal steps collapsed in the lone blocks' transients at ff_hot and never recovered
 option method=gear
 op
 let common_band = (v(band_outp) + v(band_outn))/2 - v(vcm)
