@@ -201,3 +201,8 @@ order in which they were met. The notes on the present design are in ``doc/desig
        linear range at full swing, which leaves about 0.6 of their gm, so the CMFB turns a
        given tail-to-load mismatch current into a larger common-mode error.
      - Not fixed yet. The offset row stands pending with this cause.
+   * - The damping_uncrossed fault was refused by the sign-off: its patch no longer said
+       in its first lines that it is a deliberate test bug.
+     - The patch was rebased by a shell line that wrote the file it was reading its first
+       lines from, so they were lost.
+     - The two lines were restored from the patch's earlier version.
