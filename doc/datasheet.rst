@@ -8,7 +8,8 @@ tonebiquad is a tunable band-pass filter for a SKY130 mixed-signal MCU. It is a 
 differential MOSFET-C Kerwin-Huelsman-Newcomb biquad with its centre at 100 kHz, a Q of 10
 and a centre gain of 10, and it brings out high-pass and low-pass outputs beside the
 band-pass. It runs from VDDA 3.0 to 3.6 V over -40 to 85 C, and its control logic runs on
-the 1.8 V VCCD. Firmware tunes it once with VTUNE and powers it down between bursts.
+the 1.8 V VCCD. Firmware tunes it with VTUNE, searches again whenever the temperature has
+moved, and powers it down between bursts.
 
 Every resistor of the classical circuit is a Czarnul cell of four triode nfet_g5v0d10v5
 devices whose crossed gates cancel the square-law term (MOS-C KHN Filter Using Voltage Op
@@ -51,12 +52,14 @@ Pins
    * - VCCD
      - supply
      - 1.62 to 1.98 V
-     - supply of the control logic and the level shifters' input stage
+     - supply of the control logic and the level shifters' input stage. It must be up
+       whenever VDDA is, since without it the level shifters' states are undefined and
+       the filter can be partly on and draw current from VDDA.
    * - INP, INN
      - input
      - 0.60 V +- 0.05 V common mode
-     - differential input, about 12 kohm a side into the summer's cells, so a 1 kohm
-       source loses about 8 % of its signal
+     - differential input, about 4.0 kohm a side at 100 kHz into the summer's cells, so
+       a 1 kohm source loses about 20 % of its signal
    * - HPP, HPN
      - output
      - 0.60 V common mode, 1 Vpp differential
@@ -124,10 +127,12 @@ Tuning
 ------
 
 The band-pass peak follows VTUNE almost linearly from VB up, and VTUNE for 100 kHz at each
-corner is given in the characteristics table (row vtune_max), under the 2.9 V limit. The curves join the
-points of the tune bench's search at each corner. Firmware finds VTUNE by the same kind of
-search, or from a stored value for its corner, since the filter has no tuning loop of its
-own.
+corner is given in the characteristics table (row vtune_max), under the 2.9 V limit. The
+curves join the points of the tune bench's search at each corner. Firmware finds VTUNE by
+the same kind of search, since the filter has no tuning loop of its own, and searches
+again whenever the temperature has moved. A cell's G = K (VTUNE - VB) is free of the
+threshold but not of the channel mobility in K, so at a fixed VTUNE f0 follows the
+mobility, far beyond the 1 % tolerance over the temperature range.
 
 .. image:: plot_tuning.png
 
@@ -180,8 +185,9 @@ in the characteristics table. The sign-off run's wake-up figures at each corner 
 .. image:: plot_wakeup.png
 
 The power-down row counts the currents from VDDA, from IREF and of the level shifters on
-VCCD. The control logic's own leakage on VCCD comes from the OpenROAD flow's power report at
-the ss_100C_1v60 Liberty, since no bench of the filter measures it.
+VCCD, with VCCD up and PD high. The control logic's own leakage on VCCD comes from the
+OpenROAD flow's power report at the ss_100C_1v60 Liberty, since no bench of the filter
+measures it.
 
 .. list-table::
    :header-rows: 1
@@ -196,10 +202,13 @@ the ss_100C_1v60 Liberty, since no bench of the filter measures it.
 Input and source
 ----------------
 
-Each input pin drives the summer's G3 cells into a virtual ground, about 12 kohm a side.
-A 1 kohm source a side, as in every bench, loses about 8 % of the signal at the pins (func
-bench at tt, 0.0925 Vpp at the pins for 0.1 Vpp at the source), and the gains of the table
-are taken at the pins. The source must hold the input common mode within 0.60 V +- 0.05 V.
+Each input pin drives one triode device of each G3 cell into each virtual ground. Their
+conductances add, while only their difference is the cell's G, so the input resistance,
+about 4.0 kohm a side at 100 kHz, lies well below 1/G3. A 1 kohm source a side, as in
+every bench, loses about 20 % of the signal at the pins (func bench at tt on commit
+e82d511, 2026-12-26, 0.0801 Vpp at the pins for 0.1 Vpp at the source), and the gains of
+the table are taken at the pins. The source must hold the input common mode within
+0.60 V +- 0.05 V.
 
 Noise and distortion
 --------------------

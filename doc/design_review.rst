@@ -47,7 +47,7 @@ stand on the pending list in ``signoff/pending``.
        tune bench row q, which judges the Q that the gain costs
    * - R4
      - The input cell loads each input pin with about 1/(R G3), so gain measured from
-       the source behind 1 kohm reads about 9 % low.
+       the source behind 1 kohm reads about 20 % low.
      - erodes function
      - gain_bp is taken from the input pins, and the input resistance is given in the
        datasheet.
